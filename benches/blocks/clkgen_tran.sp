@@ -1,0 +1,190 @@
+clkgen phase timing with the switch loads
+* ---------------------------------------------------------------------------
+* clkgen_tran.sp  phase gaps, lead, edges and current of clkgen
+* ---------------------------------------------------------------------------
+
+* ---------------------------------------------------------------------------
+* Supplies and clock
+* ---------------------------------------------------------------------------
+Vdd  vdd  0 {vdd}
+Vdl  vdl  0 {vdd}
+Vmid mid  0 {vdd/2}
+Vcmi vcmi 0 {vdd/4}
+Vclk clks 0 pulse(0 {vdd} 20n 0.1n 0.1n 99.9n 200n)
+Rclk clks clk 50
+
+Xgen vdd 0 clk p1a p1 p1b p2 p2b clkgen
+
+* ---------------------------------------------------------------------------
+* Phase 1 loads
+* ---------------------------------------------------------------------------
+
+* input gates onto the C1 and C2 bottom plates
+Xin1 mid bp1 p1 p1b vdl 0 tgate wn=64u wp=80u
+Xin2 mid bp2 p1 p1b vdl 0 tgate wn=64u wp=80u
+Xin3 mid bp3 p1 p1b vdl 0 tgate wn=64u wp=80u
+Xin4 mid bp4 p1 p1b vdl 0 tgate wn=64u wp=80u
+Cbp1 bp1 0 1p
+Cbp2 bp2 0 1p
+Cbp3 bp3 0 1p
+Cbp4 bp4 0 1p
+
+* reset gates across the first-stage and the output nodes
+Xrs1 mid rs1 p1 p1b vdl 0 tgate wn=250u wp=250u
+Xrs2 mid rs2 p1 p1b vdl 0 tgate wn=250u wp=250u
+Crs1 rs1 0 1p
+Crs2 rs2 0 1p
+
+* common-mode feedback switches
+Xcm11 mid cm11 p1 p1b vdl 0 tgate wn=0.5u wp=0.5u
+Xcm12 mid cm12 p1 p1b vdl 0 tgate wn=0.5u wp=0.5u
+Xcm13 mid cm13 p1 p1b vdl 0 tgate wn=0.5u wp=0.5u
+Xcm14 mid cm14 p1 p1b vdl 0 tgate wn=0.5u wp=0.5u
+Xcm15 mid cm15 p1 p1b vdl 0 tgate wn=0.5u wp=0.5u
+Xcm16 mid cm16 p1 p1b vdl 0 tgate wn=0.5u wp=0.5u
+Xcm17 mid cm17 p1 p1b vdl 0 tgate wn=0.5u wp=0.5u
+Xcm18 mid cm18 p1 p1b vdl 0 tgate wn=0.5u wp=0.5u
+Ccm11 cm11 0 100f
+Ccm12 cm12 0 100f
+Ccm13 cm13 0 100f
+Ccm14 cm14 0 100f
+Ccm15 cm15 0 100f
+Ccm16 cm16 0 100f
+Ccm17 cm17 0 100f
+Ccm18 cm18 0 100f
+
+* top-plate switches, NMOS only
+Xtp1 vcmi tp1 p1a vdl vdl 0 tgate wn=4u wp=0.15u
+Xtp2 vcmi tp2 p1a vdl vdl 0 tgate wn=4u wp=0.15u
+Ctp1 tp1 0 2p
+Ctp2 tp2 0 2p
+
+* ---------------------------------------------------------------------------
+* Phase 2 loads
+* ---------------------------------------------------------------------------
+
+* in-loop gates
+Xlp1 mid lp1 p2 p2b vdl 0 tgate wn=250u wp=250u
+Xlp2 mid lp2 p2 p2b vdl 0 tgate wn=250u wp=250u
+Xlp3 mid lp3 p2 p2b vdl 0 tgate wn=250u wp=250u
+Clp1 lp1 0 1p
+Clp2 lp2 0 1p
+Clp3 lp3 0 1p
+
+* common-mode feedback switches
+Xcm21 mid cm21 p2 p2b vdl 0 tgate wn=0.5u wp=0.5u
+Xcm22 mid cm22 p2 p2b vdl 0 tgate wn=0.5u wp=0.5u
+Xcm23 mid cm23 p2 p2b vdl 0 tgate wn=0.5u wp=0.5u
+Xcm24 mid cm24 p2 p2b vdl 0 tgate wn=0.5u wp=0.5u
+Xcm25 mid cm25 p2 p2b vdl 0 tgate wn=0.5u wp=0.5u
+Xcm26 mid cm26 p2 p2b vdl 0 tgate wn=0.5u wp=0.5u
+Xcm27 mid cm27 p2 p2b vdl 0 tgate wn=0.5u wp=0.5u
+Xcm28 mid cm28 p2 p2b vdl 0 tgate wn=0.5u wp=0.5u
+Ccm21 cm21 0 100f
+Ccm22 cm22 0 100f
+Ccm23 cm23 0 100f
+Ccm24 cm24 0 100f
+Ccm25 cm25 0 100f
+Ccm26 cm26 0 100f
+Ccm27 cm27 0 100f
+Ccm28 cm28 0 100f
+
+* ---------------------------------------------------------------------------
+* Estimated wire load
+* ---------------------------------------------------------------------------
+Cwp1a p1a 0 30f
+Cwp1  p1  0 30f
+Cwp1b p1b 0 30f
+Cwp2  p2  0 30f
+Cwp2b p2b 0 30f
+
+* ---------------------------------------------------------------------------
+* Analysis
+* ---------------------------------------------------------------------------
+.option method=gear reltol=1e-4 rshunt=1e10
+.tran 10p 430n 0 20p
+.save v(clk) v(p1a) v(p1) v(p1b) v(p2) v(p2b) v(vdd) i(Vdd)
+
+.control
+run
+let vd  = v(vdd)[0]
+let v10 = 0.1 * vd
+let v25 = 0.25 * vd
+let v50 = 0.5 * vd
+let v90 = 0.9 * vd
+
+* rising clock edge of the second period
+meas tran t_clk_rise when v(clk)=$&v50 rise=1 td=210n
+meas tran t_p2_off   when v(p2)=$&v50  fall=1 td=210n
+meas tran t_p2b_off  when v(p2b)=$&v50 rise=1 td=210n
+meas tran t_p1a_on   when v(p1a)=$&v50 rise=1 td=210n
+meas tran t_p1_on    when v(p1)=$&v50  rise=1 td=210n
+meas tran t_p1b_on   when v(p1b)=$&v50 fall=1 td=210n
+meas tran s_p2_off   when v(p2)=$&v10  fall=1 td=210n
+meas tran s_p2b_off  when v(p2b)=$&v90 rise=1 td=210n
+meas tran s_p1a_on   when v(p1a)=$&v10 rise=1 td=210n
+meas tran s_p1_on    when v(p1)=$&v10  rise=1 td=210n
+meas tran s_p1b_on   when v(p1b)=$&v90 fall=1 td=210n
+
+* falling clock edge
+meas tran t_p1a_off  when v(p1a)=$&v50 fall=1 td=310n
+meas tran t_p1_off   when v(p1)=$&v50  fall=1 td=310n
+meas tran t_p1b_off  when v(p1b)=$&v50 rise=1 td=310n
+meas tran t_p2_on    when v(p2)=$&v50  rise=1 td=310n
+meas tran t_p2b_on   when v(p2b)=$&v50 fall=1 td=310n
+meas tran q_p1a_off  when v(p1a)=$&v25 fall=1 td=310n
+meas tran q_p1_off   when v(p1)=$&v90  fall=1 td=310n
+meas tran q_p1b_off  when v(p1b)=$&v10 rise=1 td=310n
+meas tran s_p1a_off  when v(p1a)=$&v10 fall=1 td=310n
+meas tran s_p1_off   when v(p1)=$&v10  fall=1 td=310n
+meas tran s_p1b_off  when v(p1b)=$&v90 rise=1 td=310n
+meas tran s_p2_on    when v(p2)=$&v10  rise=1 td=310n
+meas tran s_p2b_on   when v(p2b)=$&v90 fall=1 td=310n
+
+* 10-90 % edges
+meas tran e_p1a_r trig v(p1a) val=$&v10 rise=1 td=210n targ v(p1a) val=$&v90 rise=1 td=210n
+meas tran e_p1_r  trig v(p1) val=$&v10  rise=1 td=210n targ v(p1) val=$&v90  rise=1 td=210n
+meas tran e_p1b_f trig v(p1b) val=$&v90 fall=1 td=210n targ v(p1b) val=$&v10 fall=1 td=210n
+meas tran e_p2_f  trig v(p2) val=$&v90  fall=1 td=210n targ v(p2) val=$&v10  fall=1 td=210n
+meas tran e_p2b_r trig v(p2b) val=$&v10 rise=1 td=210n targ v(p2b) val=$&v90 rise=1 td=210n
+meas tran e_p1a_f trig v(p1a) val=$&v90 fall=1 td=310n targ v(p1a) val=$&v10 fall=1 td=310n
+meas tran e_p1_f  trig v(p1) val=$&v90  fall=1 td=310n targ v(p1) val=$&v10  fall=1 td=310n
+meas tran e_p1b_r trig v(p1b) val=$&v10 rise=1 td=310n targ v(p1b) val=$&v90 rise=1 td=310n
+meas tran e_p2_r  trig v(p2) val=$&v10  rise=1 td=310n targ v(p2) val=$&v90  rise=1 td=310n
+meas tran e_p2b_f trig v(p2b) val=$&v90 fall=1 td=310n targ v(p2b) val=$&v10 fall=1 td=310n
+
+* supply current over one period
+meas tran i_avg avg i(Vdd) from=220n to=420n
+
+* figures
+compose off2 values $&t_p2_off $&t_p2b_off
+compose on1  values $&t_p1a_on $&t_p1_on $&t_p1b_on
+compose off1 values $&t_p1a_off $&t_p1_off $&t_p1b_off
+compose on2  values $&t_p2_on $&t_p2b_on
+compose soff2 values $&s_p2_off $&s_p2b_off
+compose son1  values $&s_p1a_on $&s_p1_on $&s_p1b_on
+compose soff1 values $&s_p1a_off $&s_p1_off $&s_p1b_off
+compose son2  values $&s_p2_on $&s_p2b_on
+compose qoff1 values $&q_p1_off $&q_p1b_off
+compose hold  values $&s_p1a_on $&s_p1_on
+compose edges values $&e_p1a_r $&e_p1_r $&e_p1b_f $&e_p2_f $&e_p2b_r $&e_p1a_f $&e_p1_f $&e_p1b_r $&e_p2_r $&e_p2b_f
+
+let gap_rise_ns       = 1e9 * (vecmin(on1) - vecmax(off2))
+let gap_fall_ns       = 1e9 * (vecmin(on2) - vecmax(off1))
+let overlap_rise_ns   = 1e9 * (vecmin(son1) - vecmax(soff2))
+let overlap_fall_ns   = 1e9 * (vecmin(son2) - vecmax(soff1))
+let lead_ns           = 1e9 * (vecmin(qoff1) - q_p1a_off)
+let edge_max_ns       = 1e9 * vecmax(edges)
+let hold_ns           = 1e9 * (vecmin(hold) - t_clk_rise)
+let idd_ua            = -1e6 * i_avg
+
+echo "gap_rise_ns = $&gap_rise_ns"
+echo "gap_fall_ns = $&gap_fall_ns"
+echo "nonoverlap_rise_ns = $&overlap_rise_ns"
+echo "nonoverlap_fall_ns = $&overlap_fall_ns"
+echo "lead_ns = $&lead_ns"
+echo "edge_max_ns = $&edge_max_ns"
+echo "hold_ns = $&hold_ns"
+echo "idd_ua = $&idd_ua"
+.endc
+.end

@@ -1,0 +1,50 @@
+moorgainstage gain error testbench
+* ---------------------------------------------------------------------------
+* gain.sp  plus and minus full-scale samples after warm-up
+* ---------------------------------------------------------------------------
+
+.param period = 200n
+.param code   = 32
+
+.include spice/moorgainstage.spice
+.include benches/common/fixture.spice
+
+Vdd    vdd    0      {vdd}
+Vclk   clks   0      pulse(0 {vdd} 0 100p 100p {period/2-100p} {period})
+
+* full-scale input, sign alternating every period, odd periods positive
+Vdiff  vdiff  0      pulse(-0.25 0.25 {period/2} 1n 1n {period-1n} {2*period})
+
+.options method=gear reltol=1e-4
+.save v(voutp) v(voutn) v(vinps) v(vinns) v(vdd)
+
+.csparam period = {period}
+
+.control
+tran 1n 7.002u
+let vod = v(voutp) - v(voutn)
+let vid = v(vinps) - v(vinns)
+let vdd = v(vdd)[0]
+let sum_out = 0
+let sum_in = 0
+
+* periods 31 to 34, each sample at the clock edge that ends its p2
+let k = 31
+while k < 35
+  let tsample = (k + 1)*period
+  let tinput = k*period + period/2
+  meas tran vout find vod at=$&tsample
+  meas tran vin find vid at=$&tinput
+  meas tran cmp find v(voutp) at=$&tsample
+  meas tran cmn find v(voutn) at=$&tsample
+  let cm_mv = ((cmp + cmn)/2 - vdd/2)*1000
+  echo "sample $&k input $&vin output $&vout common mode $&cm_mv mV from vdd/2"
+  let sign = 2*(k - 2*floor(k/2)) - 1
+  let sum_out = sum_out + sign*vout
+  let sum_in = sum_in + sign*vin
+  let k = k + 1
+end
+let error_pct = (sum_out/(2*sum_in) - 1)*100
+echo "error_pct = $&error_pct"
+.endc
+.end

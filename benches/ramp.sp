@@ -1,0 +1,80 @@
+moorgainstage ramp testbench
+* ---------------------------------------------------------------------------
+* ramp.sp  16-point ramp through the whole macro
+* ---------------------------------------------------------------------------
+
+.param period = 200n
+.param warm   = 30
+.param code   = 32
+.param dv     = {0.5/15}
+.param tfirst = {warm*period - period/2}
+
+.include spice/moorgainstage.spice
+.include benches/common/fixture.spice
+
+Vdd    vdd    0      {vdd}
+Vclk   clks   0      pulse(0 {vdd} 0 100p 100p {period/2-100p} {period})
+
+* staircase, one step per period in the middle of p2, 1 ns edges
+Vdiff  vdiff  0  pwl(0 -0.25
++ {tfirst+1*period}  {-0.25+0*dv}   {tfirst+1*period+1n}  {-0.25+1*dv}
++ {tfirst+2*period}  {-0.25+1*dv}   {tfirst+2*period+1n}  {-0.25+2*dv}
++ {tfirst+3*period}  {-0.25+2*dv}   {tfirst+3*period+1n}  {-0.25+3*dv}
++ {tfirst+4*period}  {-0.25+3*dv}   {tfirst+4*period+1n}  {-0.25+4*dv}
++ {tfirst+5*period}  {-0.25+4*dv}   {tfirst+5*period+1n}  {-0.25+5*dv}
++ {tfirst+6*period}  {-0.25+5*dv}   {tfirst+6*period+1n}  {-0.25+6*dv}
++ {tfirst+7*period}  {-0.25+6*dv}   {tfirst+7*period+1n}  {-0.25+7*dv}
++ {tfirst+8*period}  {-0.25+7*dv}   {tfirst+8*period+1n}  {-0.25+8*dv}
++ {tfirst+9*period}  {-0.25+8*dv}   {tfirst+9*period+1n}  {-0.25+9*dv}
++ {tfirst+10*period} {-0.25+9*dv}   {tfirst+10*period+1n} {-0.25+10*dv}
++ {tfirst+11*period} {-0.25+10*dv}  {tfirst+11*period+1n} {-0.25+11*dv}
++ {tfirst+12*period} {-0.25+11*dv}  {tfirst+12*period+1n} {-0.25+12*dv}
++ {tfirst+13*period} {-0.25+12*dv}  {tfirst+13*period+1n} {-0.25+13*dv}
++ {tfirst+14*period} {-0.25+13*dv}  {tfirst+14*period+1n} {-0.25+14*dv}
++ {tfirst+15*period} {-0.25+14*dv}  {tfirst+15*period+1n} {-0.25+15*dv})
+
+.options method=gear reltol=1e-4
+.save v(voutp) v(voutn) v(vinp) v(vinn) v(clk) v(xdut.p1) v(vdd) i(vdd)
+
+.csparam period = {period}
+.csparam warm = {warm}
+
+.control
+let tstop = (warm + 16)*period + 2n
+tran 1n $&tstop
+let vod = v(voutp) - v(voutn)
+let vid = v(vinp) - v(vinn)
+let vdd = v(vdd)[0]
+
+* samples at the clock edge that ends p2
+shell rm -f ramp_samples.txt
+let k = 0
+while k < 16
+  let tsample = (warm + k + 1)*period
+  let tinput = (warm + k)*period + period/2
+  meas tran vout find vod at=$&tsample
+  meas tran vcm find v(voutp) at=$&tsample
+  meas tran vcmn find v(voutn) at=$&tsample
+  meas tran vin find vid at=$&tinput
+  let cm_mv = ((vcm + vcmn)/2 - vdd/2)*1000
+  echo "$&k $&vin $&vout" >> ramp_samples.txt
+  echo "sample $&k output common mode $&cm_mv mV from vdd/2"
+  let k = k + 1
+end
+
+* supply power over the ramp, bias input included
+let tstart = warm*period
+let tstop = (warm + 16)*period
+meas tran isupply avg i(vdd) from=$&tstart to=$&tstop
+let power_mw = -isupply*vdd*1000
+echo "power_mw = $&power_mw"
+
+* output hold after the rising clock edge that ends p2
+let tedge = (warm + 8)*period
+let vhalf = vdd/2
+let vtenth = vdd/10
+meas tran hold trig v(clk) val=$&vhalf rise=1 td=$&tedge targ v(xdut.p1) val=$&vtenth rise=1 td=$&tedge
+let hold_ns = hold*1e9
+echo "hold_ns = $&hold_ns"
+.endc
+.end

@@ -1,0 +1,11 @@
+moorgainstage settling testbench at 10 MS/s
+* ---------------------------------------------------------------------------
+* settle10.sp  settling of full-scale steps at twice the sample rate
+* ---------------------------------------------------------------------------
+
+.param period   = 100n
+.param code     = 32
+.param allcodes = 0
+
+.include benches/common/settle.spice
+.end

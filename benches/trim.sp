@@ -1,0 +1,24 @@
+moorgainstage offset trim testbench
+* ---------------------------------------------------------------------------
+* trim.sp  shorted inputs for the production trim search
+* ---------------------------------------------------------------------------
+
+.param period = 200n
+.param code   = 32
+
+.include spice/moorgainstage.spice
+.include benches/common/fixture.spice
+
+Vdd    vdd    0      {vdd}
+Vclk   clks   0      pulse(0 {vdd} 0 100p 100p {period/2-100p} {period})
+
+* inputs shorted at half supply
+Vdiff  vdiff  0  0
+
+* temperature witness, an NMOS diode at 1 uA
+Iwit   vdd    wit    1u
+XMWIT  wit    wit    0    0    sg13_lv_nmos w=1u l=1u
+
+.options method=gear reltol=1e-4
+.save v(voutp) v(voutn) v(wit)
+.end

@@ -1,0 +1,39 @@
+* -----------------------------------------------------------------------------
+* bias.spice  OTA bias mirrors from the 10 uA input
+* -----------------------------------------------------------------------------
+
+.subckt bias vdd vss ibias ibt btail bncas bpcas vrep vnom1 vnom2
+
+* --- input diode, also the folding-sink gate -----------------------------------
+XMN0   ibias ibias vss vss sg13_lv_nmos w=10u l=2u ng=4
+
+* --- NMOS mirrors, 10 uA each ---------------------------------------------------
+* Narrower than the input diode to offset its higher drain voltage
+XMN1   btail ibias vss vss sg13_lv_nmos w=8.4u l=2u ng=4
+XMN2   ibt   ibias vss vss sg13_lv_nmos w=10u l=2u ng=4
+XMN3   bpcas ibias vss vss sg13_lv_nmos w=10u l=2u ng=4
+XMN4   vnom1 ibias vss vss sg13_lv_nmos w=10u l=2u ng=4
+
+* --- PMOS reference diode -------------------------------------------------------
+XMP0   btail btail vdd vdd sg13_lv_pmos w=8u l=0.5u ng=2
+
+* --- PMOS mirrors, 10 uA each ---------------------------------------------------
+XMP1   bncas btail vdd vdd sg13_lv_pmos w=8u l=0.5u ng=2
+XMP2   vrep  btail vdd vdd sg13_lv_pmos w=8u l=0.5u ng=2
+
+* --- cascode gates -------------------------------------------------------------
+* Single diodes at a higher density than the cascodes, so the sinks and sources keep about 0.2 V
+XMNC   bncas bncas vss vss sg13_lv_nmos w=1.2u l=1u
+XMPC   bpcas bpcas vdd vdd sg13_lv_pmos w=1.5u l=1u
+
+* --- first-stage common-mode target, replica of the second-stage NMOS -----------
+* Sized at 10 uA for the second-stage density after its higher drain voltage
+XMR    vrep  vrep  vss vss sg13_lv_nmos w=0.8u l=0.25u
+
+* --- nominal control voltages ---------------------------------------------------
+XMV1   vnom1 vnom1 vdd vdd sg13_lv_pmos w=8u l=0.5u ng=2
+* Load replica carrying the second-stage density with its drain near mid-supply
+XMV2   vnom2 vnom2 vdd vdd sg13_lv_pmos w=8u l=0.5u ng=2
+XMR2   vnom2 vrep  vss vss sg13_lv_nmos w=0.8u l=0.25u
+
+.ends bias

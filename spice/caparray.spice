@@ -1,0 +1,38 @@
+* ---------------------------------------------------------------------------
+* caparray.spice  sampling and feedback capacitor array
+* ---------------------------------------------------------------------------
+
+* C1 and C2 of both sides, top plates (PLUS, Metal3) to the OTA inputs.
+* The dummy ring is drawn around the four units and tied to vss.
+
+.subckt caparray topp topn botp1 botp2 botn1 botn2 vss
+
+* signal units
+XC1P  topp  botp1  cap_cmim w=25.77u l=25.77u    $ 1 pF, area and edge terms of the kit model
+XC2P  topp  botp2  cap_cmim w=25.77u l=25.77u    $ 1 pF feedback unit
+XC1N  topn  botn1  cap_cmim w=25.77u l=25.77u    $ 1 pF
+XC2N  topn  botn2  cap_cmim w=25.77u l=25.77u    $ 1 pF feedback unit
+
+* dummy ring
+XD01  vss   vss    cap_cmim w=25.77u l=25.77u    $ same unit, keeps edge etch equal
+XD02  vss   vss    cap_cmim w=25.77u l=25.77u
+XD03  vss   vss    cap_cmim w=25.77u l=25.77u
+XD04  vss   vss    cap_cmim w=25.77u l=25.77u
+XD05  vss   vss    cap_cmim w=25.77u l=25.77u
+XD06  vss   vss    cap_cmim w=25.77u l=25.77u
+XD07  vss   vss    cap_cmim w=25.77u l=25.77u
+XD08  vss   vss    cap_cmim w=25.77u l=25.77u
+XD09  vss   vss    cap_cmim w=25.77u l=25.77u
+XD10  vss   vss    cap_cmim w=25.77u l=25.77u
+XD11  vss   vss    cap_cmim w=25.77u l=25.77u
+XD12  vss   vss    cap_cmim w=25.77u l=25.77u
+
+* estimated wire loads, removed once the array is drawn
+CWTP  topp   vss  20f      $ estimated wire load, top plate to OTA input
+CWTN  topn   vss  20f      $ estimated wire load
+CWB1P botp1  vss  15f      $ estimated wire load, bottom plate to switches
+CWB2P botp2  vss  15f      $ estimated wire load
+CWB1N botn1  vss  15f      $ estimated wire load
+CWB2N botn2  vss  15f      $ estimated wire load
+
+.ends caparray

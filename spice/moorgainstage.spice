@@ -1,0 +1,46 @@
+* ---------------------------------------------------------------------------
+* moorgainstage.spice  top level, blocks wired together
+* ---------------------------------------------------------------------------
+
+* Each capacitor pair sampling vinp has its top plate on the OTA input inn,
+* so the flipped C2 closes negative feedback around outp.
+
+.subckt moorgainstage vdd vss vinp vinn voutp voutn clk ibias
++ trim5 trim4 trim3 trim2 trim1 trim0
+
+* clock, references and bias
+XCLK   vdd vss clk p1a p1 p1b p2 p2b                        clkgen
+XREF   vdd vss vocm vcmi                                    refgen
+XBIAS  vdd vss ibias ibt btail bncas bpcas vrep vnom1 vnom2 bias
+
+* bottom plates to the inputs in p1
+XS1P   vinp  botp1 p1 p1b vdd vss tgate wn=8u  wp=16u
+XS2P   vinp  botp2 p1 p1b vdd vss tgate wn=8u  wp=16u
+XS1N   vinn  botn1 p1 p1b vdd vss tgate wn=8u  wp=16u
+XS2N   vinn  botn2 p1 p1b vdd vss tgate wn=8u  wp=16u
+
+* top plates to vcmi in p1a, PMOS half held off
+XTOPP  topp  vcmi  p1a vdd vdd vss tgate wn=4u wp=0.15u
+XTOPN  topn  vcmi  p1a vdd vdd vss tgate wn=4u wp=0.15u
+
+* amplify: C1 bottom plates shorted, C2 flipped onto the outputs
+XA1    botp1 botn1 p2 p2b vdd vss tgate wn=24u wp=48u
+XA2P   botp2 voutp p2 p2b vdd vss tgate wn=24u wp=48u
+XA2N   botn2 voutn p2 p2b vdd vss tgate wn=24u wp=48u
+
+* reset of both OTA stages in p1
+XR1    o1p   o1n   p1 p1b vdd vss tgate wn=2u  wp=4u
+XRO    voutp voutn p1 p1b vdd vss tgate wn=8u  wp=16u
+
+* core
+XCAP   topp topn botp1 botp2 botn1 botn2 vss                caparray
+XOTA   vdd vss topn topp voutp voutn o1p o1n foldp foldn cm1 cm2
++      btail ibias bncas bpcas                              ota
+XCMO   vdd vss voutp voutn cm2 vocm vnom2 p1 p1b p2 p2b     cmfb
+XCM1   vdd vss o1p o1n cm1 vrep vnom1 p1 p1b p2 p2b         cmfb
+
+* trim, higher code moves the output offset up
+XDAC   vdd vss ibt trim5 trim4 trim3 trim2 trim1 trim0 foldn foldp trimdac
++      wpair=160u lpair=0.25u
+
+.ends moorgainstage
