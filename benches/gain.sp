@@ -13,7 +13,7 @@ Vdd    vdd    0      {vdd}
 Vclk   clks   0      pulse(0 {vdd} 0 100p 100p {period/2-100p} {period})
 
 * full-scale input, sign alternating every period, odd periods positive
-Vdiff  vdiff  0      pulse(-0.25 0.25 {period/2} 1n 1n {period-1n} {2*period})
+Vdiff  vdiff  0      pulse(-0.25 0.25 {3*period/4} 1n 1n {period-1n} {2*period})
 
 .options method=gear reltol=1e-4
 .save v(voutp) v(voutn) v(vinps) v(vinns) v(vdd)

@@ -7,7 +7,7 @@ moorgainstage ramp testbench
 .param warm   = 30
 .param code   = 32
 .param dv     = {0.5/15}
-.param tfirst = {warm*period - period/2}
+.param tfirst = {warm*period - period/4}
 
 .include spice/moorgainstage.spice
 .include benches/common/fixture.spice
@@ -34,7 +34,8 @@ Vdiff  vdiff  0  pwl(0 -0.25
 + {tfirst+15*period} {-0.25+14*dv}  {tfirst+15*period+1n} {-0.25+15*dv})
 
 .options method=gear reltol=1e-4
-.save v(voutp) v(voutn) v(vinp) v(vinn) v(clk) v(xdut.p1) v(vdd) i(vdd)
+.save v(voutp) v(voutn) v(vinp) v(vinn) v(clk) v(xdut.p1a) v(xdut.p1) v(xdut.p1b)
++ v(xdut.vcmi) v(vdd) i(vdd)
 
 .csparam period = {period}
 .csparam warm = {warm}
@@ -73,8 +74,20 @@ echo "power_mw = $&power_mw"
 let tedge = (warm + 8)*period
 let vhalf = vdd/2
 let vtenth = vdd/10
-meas tran hold trig v(clk) val=$&vhalf rise=1 td=$&tedge targ v(xdut.p1) val=$&vtenth rise=1 td=$&tedge
-let hold_ns = hold*1e9
+let vninety = 0.9*vdd
+meas tran clkrise when v(clk)=$&vhalf rise=1 td=$&tedge
+meas tran resetn when v(xdut.p1)=$&vtenth rise=1 td=$&tedge
+meas tran resetp when v(xdut.p1b)=$&vninety fall=1 td=$&tedge
+let hold_ns = (min(resetn, resetp) - clkrise)*1e9
 echo "hold_ns = $&hold_ns"
+
+* top plates open before the input gates move 10 percent
+let tfall = (warm + 8)*period + period/2
+meas tran vcmi find v(xdut.vcmi) at=$&tfall
+meas tran topoff when v(xdut.p1a)=$&vcmi fall=1 td=$&tfall
+meas tran nmosoff when v(xdut.p1)=$&vninety fall=1 td=$&tfall
+meas tran pmosoff when v(xdut.p1b)=$&vtenth rise=1 td=$&tfall
+let lead_ns = (min(nmosoff, pmosoff) - topoff)*1e9
+echo "lead_ns = $&lead_ns"
 .endc
 .end

@@ -14,7 +14,8 @@ from .trim import BITS, search
 ROOT = Path(__file__).resolve().parent.parent
 DECK = ROOT / "benches" / "trim.sp"
 CELLS = ["ota", "cmfb", "bias", "refgen", "clkgen", "tgate", "caparray", "trimdac"]
-MODELS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/models"
+KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice"
+MODELS = KIT / "models"
 
 PERIOD = 200e-9
 WARM_PERIODS = 12
@@ -69,6 +70,15 @@ class TrimBench:
         self.session = session
         self.vdd = vdd
         self.runs = 0
+
+        # The shared library reads no start-up file, so the kit's compact
+        # models are loaded here before the deck.
+        compact = sorted((KIT / "osdi").glob("*.osdi"))
+        if not compact:
+            raise SimulationError(f"no compact models in {KIT / 'osdi'}")
+        for path in compact:
+            session.command(f"osdi {path}")
+        session.command("set num_threads=1")
         session.command(f"source {deck}")
 
     def set_code(self, code):
@@ -87,7 +97,7 @@ class TrimBench:
     def transient(self, periods):
         stop = periods * PERIOD
         self.session.command("destroy all")
-        self.session.command(f"tran 0.2n {stop:.6e}")
+        self.session.command(f"tran 1n {stop:.6e}")
         self.runs += 1
         time = self.session.vector("time")
         if time[-1] < stop * (1 - 1e-9):

@@ -21,7 +21,7 @@ Vlong  clks   clkp   pwl(0 0
 + {35*period} 0  {35*period+100p} {-vdd}  {35.5*period} {-vdd}  {35.5*period+100p} 0)
 
 * full-scale input, sign alternating every period, odd periods positive
-Vdiff  vdiff  0      pulse(-0.25 0.25 {period/2} 1n 1n {period-1n} {2*period})
+Vdiff  vdiff  0      pulse(-0.25 0.25 {3*period/4} 1n 1n {period-1n} {2*period})
 
 .options method=gear reltol=1e-4
 .save v(voutp) v(voutn) v(xdut.o1p) v(xdut.o1n) v(vdd)
@@ -84,10 +84,10 @@ while index < count
   let highpos = 0.8*vpos
   let lowneg = 0.2*vneg
   let highneg = 0.8*vneg
-  meas tran tpos trig vod val=$&lowpos rise=1 td=$&tposstart targ vod val=$&highpos rise=1 td=$&tposstart
-  meas tran tneg trig vod val=$&lowneg fall=1 td=$&tnegstart targ vod val=$&highneg fall=1 td=$&tnegstart
-  let slope_pos = 0.6*vpos/tpos/1e6
-  let slope_neg = 0.6*vneg/tneg/1e6
+  meas tran dtpos trig vod val=$&lowpos rise=1 td=$&tposstart targ vod val=$&highpos rise=1 td=$&tposstart
+  meas tran dtneg trig vod val=$&lowneg fall=1 td=$&tnegstart targ vod val=$&highneg fall=1 td=$&tnegstart
+  let slope_pos = 0.6*vpos/dtpos/1e6
+  let slope_neg = 0.6*vneg/dtneg/1e6
   echo "code $&code slope_pos_v_per_us $&slope_pos slope_neg_v_per_us $&slope_neg"
   let index = index + 1
 end

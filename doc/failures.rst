@@ -1,0 +1,84 @@
+.. ---------------------------------------------------------------------------
+.. failures.rst  design failures met, with cause and fix
+.. ---------------------------------------------------------------------------
+
+======================
+moorgainstage failures
+======================
+
+Each failure met while the macro was brought up is kept here with its cause
+and the fix that was applied.
+
+1 Circuit
+=========
+
+1.1 Input pair too slow at L = 1 um
+-----------------------------------
+
+The first OTA cut used an input pair of 1 um length. It ran at a gm/Id near 7
+and left the differential loop far below the crossover that settling needs.
+The pair was moved to 0.25 um (sg13_lv_pmos, 160 um in 16 fingers), which gives
+1.6 mS at the typical corner.
+
+1.2 Miller capacitor larger than needed
+---------------------------------------
+
+With the planned 1.5 pF the loop crossed over below 50 MHz. The capacitor was
+reduced to about 1.2 pF, which keeps the phase margin above 60 degrees in the
+OTA bench at every corner.
+
+1.3 Reference nodes kicked by the switches
+------------------------------------------
+
+The resistive divider alone, at about 4 uA, let vcmi and vocm move with the
+charge that the switches draw at each clock edge. Each node now carries about 30 pF of cap_cmim decoupling, and
+the kick is below 0.7 mV in the reference bench. The area is large and will be
+revisited with the layout.
+
+1.4 Trim step against temperature
+---------------------------------
+
+A trim unit current with a fixed reference scales as 1/gm1 of the OTA, so the
+input-referred step moved with temperature. The unit current is now derived
+from a gm replica of the input pair, driven by a voltage that is itself an
+ibias current in an rppd resistor. The step then tracks gm1 and does not scale
+with vdd.
+
+1.5 Switches sized for the typical corner
+-----------------------------------------
+
+The first top level used 24/48 um in-loop gates and 8/16 um input gates. At
+ss_cold and mid-supply both halves barely conduct: the tgate bench read
+4.1 kOhm and 12.4 kOhm. The gates were widened to 250/250 um and 64/80 um,
+which read 0.49 kOhm and 2.0 kOhm there.
+
+2 Testbenches
+=============
+
+2.1 Analysis line not evaluated in the control section
+------------------------------------------------------
+
+A control-section ``tran`` with a brace expression is not evaluated by ngspice.
+The stop time is now computed with ``let`` from values passed by ``.csparam``
+and given as ``$&name``.
+
+2.2 Measures on a differential voltage
+--------------------------------------
+
+``meas`` on ``v(a,b)`` fails when only the node voltages are saved. The benches
+build the difference as a vector with ``let`` and measure the vector.
+
+2.3 Input moving at the end of p1
+---------------------------------
+
+The ramp, gain and settle benches first changed the input exactly at the
+falling clock edge, which is the end of p1. The input gates were still closed
+for a few hundred ps after that edge, so part of the next input was sampled.
+Every bench now changes its input in the middle of p2.
+
+2.4 Measure result overwriting a time vector
+--------------------------------------------
+
+The settle bench named its slope measure after the sample-time vector that the
+next trim code needed, so the second code sampled at the wrong time. The slope
+measures now have their own names.
