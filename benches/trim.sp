@@ -19,6 +19,6 @@ Vdiff  vdiff  0  0
 Iwit   vdd    wit    1u
 XMWIT  wit    wit    0    0    sg13_lv_nmos w=1u l=1u
 
-.options method=gear reltol=1e-4
+.options method=gear reltol=1e-4 rshunt=1e12
 .save v(voutp) v(voutn) v(wit)
 .end

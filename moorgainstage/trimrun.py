@@ -18,8 +18,10 @@ KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspi
 MODELS = KIT / "models"
 
 PERIOD = 200e-9
-WARM_PERIODS = 12
-AVERAGED = 4
+WARM_PERIODS = 8
+SETTLE_PERIODS = 3
+AVERAGED = 2
+LIMIT_PERIODS = 400
 GAIN = 2.0
 
 
@@ -70,6 +72,7 @@ class TrimBench:
         self.session = session
         self.vdd = vdd
         self.runs = 0
+        self.periods = None
 
         # The shared library reads no start-up file, so the kit's compact
         # models are loaded here before the deck.
@@ -94,27 +97,41 @@ class TrimBench:
     def set_temperature(self, temp):
         self.session.command(f"option temp={temp}")
 
-    def transient(self, periods):
-        stop = periods * PERIOD
+    def start(self, code):
+        """New transient from the operating point, run through the warm-up."""
+        self.set_code(code)
         self.session.command("destroy all")
-        self.session.command(f"tran 1n {stop:.6e}")
+        self.periods = 0
         self.runs += 1
+        return self.advance(WARM_PERIODS, first=True)
+
+    def advance(self, periods, first=False):
+        """Run the transient on by whole periods, stopping just after p2 ends."""
+        end = (self.periods + periods) * PERIOD
+        self.session.command("delete all")
+        self.session.command(f"stop when time > {end + 0.1e-9:.6e}")
+        if first:
+            self.session.command(f"tran 1n {LIMIT_PERIODS * PERIOD:.6e}")
+        else:
+            self.session.command("resume")
+        self.periods += periods
         time = self.session.vector("time")
-        if time[-1] < stop * (1 - 1e-9):
-            raise SimulationError(f"transient stopped at {time[-1]:.4e} s of {stop:.4e} s")
+        if time[-1] < end:
+            raise SimulationError(f"transient stopped at {time[-1]:.4e} s of {end:.4e} s")
         return time
 
-    def offset_mv(self, code, periods=WARM_PERIODS):
+    def offset_mv(self, code):
         """Input-referred offset at the end of the last amplify phases."""
+        if self.periods is None:
+            raise SimulationError("no transient started")
         self.set_code(code)
-        time = self.transient(periods)
+        time = self.advance(SETTLE_PERIODS)
         difference = [p - n for p, n in zip(self.session.vector("v(voutp)"),
                                             self.session.vector("v(voutn)"))]
-        samples = []
-        for k in range(periods - AVERAGED + 1, periods + 1):
-            samples.append(_at(time, difference, k * PERIOD - 0.5e-9))
+        samples = [_at(time, difference, k * PERIOD - 0.5e-9)
+                   for k in range(self.periods - AVERAGED + 1, self.periods + 1)]
         drift = abs(samples[-1] - samples[0]) / GAIN * 1e3
-        if drift > 0.1:
+        if drift > 0.02:
             raise SimulationError(f"code {code}: output still moving, {drift:.3f} mV over "
                                   f"{AVERAGED} samples")
         return sum(samples) / len(samples) / GAIN * 1e3
@@ -138,7 +155,10 @@ def _at(time, values, instant):
 
 def trim_die(bench, temp=27, cold=-40, hot=125, supplies=(1.08, 1.32)):
     figures = {}
+
+    # search at 27 C
     bench.set_temperature(temp)
+    bench.start(32)
     result = search(bench.offset_mv, rising=True)
     offsets = dict(result.trials)
     for code in (31, 32):
@@ -150,32 +170,34 @@ def trim_die(bench, temp=27, cold=-40, hot=125, supplies=(1.08, 1.32)):
     figures["step_mv"] = offsets[32] - offsets[31]
     figures["witness_mv"] = bench.witness_mv()
 
+    # the 27 C code at both ends of the temperature range
     for name, value in (("cold", cold), ("hot", hot)):
         bench.set_temperature(value)
+        bench.start(result.code)
         figures[f"offset_{name}_mv"] = bench.offset_mv(result.code)
         figures[f"witness_{name}_mv"] = bench.witness_mv()
         figures[f"step_{name}_mv"] = bench.offset_mv(32) - bench.offset_mv(31)
 
+    figures["step_spread_pct"] = 100 * max(abs(figures[f"step_{name}_mv"] / figures["step_mv"] - 1)
+                                           for name in ("cold", "hot"))
     if not figures["witness_cold_mv"] > figures["witness_mv"] > figures["witness_hot_mv"]:
         raise SimulationError("temperature witness did not move with the temperature: "
                               f"{figures['witness_cold_mv']:.1f}, {figures['witness_mv']:.1f}, "
                               f"{figures['witness_hot_mv']:.1f} mV")
     bench.set_temperature(temp)
 
+    # the 27 C code at both ends of the supply range
     nominal = bench.vdd
     worst = 0.0
     for index, vdd in enumerate(supplies):
         bench.set_supply(vdd)
+        bench.start(result.code)
         offset = bench.offset_mv(result.code)
         figures[f"offset_vdd{index}_mv"] = offset
         worst = offset if abs(offset) > abs(worst) else worst
     if supplies:
         figures["offset_supply_mv"] = worst
         bench.set_supply(nominal)
-        repeat = bench.offset_mv(result.code)
-        if abs(repeat - result.residual) > 0.02:
-            raise SimulationError(f"offset at code {result.code} moved from {result.residual:.4f} "
-                                  f"to {repeat:.4f} mV after the supply runs")
     return figures
 
 

@@ -12,33 +12,61 @@ from moorgainstage.ngspice import Session, SimulationError
 DECK = Path(__file__).parent / "cases" / "rc_deck.sp"
 
 
+class CutShort(Session):
+    """Session that plants a breakpoint before the run goes on, as a crash would."""
+
+    def __init__(self, at):
+        super().__init__()
+        self.at = at
+
+    def command(self, text):
+        if text.startswith("tran") or text == "resume":
+            super().command(f"stop when time > {self.at}")
+        super().command(text)
+
+
 @pytest.fixture(scope="module")
 def bench():
     return trimrun.TrimBench(Session(), DECK, 1.2)
 
 
-def test_whole_transient_passes(bench):
-    time = bench.transient(2)
-    assert time[-1] == pytest.approx(2 * trimrun.PERIOD)
+def test_warm_up_and_advance_reach_their_end(bench):
+    time = bench.start(32)
+    assert time[-1] >= trimrun.WARM_PERIODS * trimrun.PERIOD
+    time = bench.advance(2)
+    assert time[-1] >= (trimrun.WARM_PERIODS + 2) * trimrun.PERIOD
+    assert bench.periods == trimrun.WARM_PERIODS + 2
 
 
-def test_cut_short_transient_fails(bench):
-    bench.session.command("stop when time > 100n")
+def test_cut_short_warm_up_fails():
+    bench = trimrun.TrimBench(CutShort("100n"), DECK, 1.2)
     with pytest.raises(SimulationError, match="stopped at"):
-        bench.transient(2)
-    bench.session.command("delete all")
+        bench.start(32)
 
 
-def test_longer_earlier_run_does_not_hide_a_cut_short_one(bench):
-    bench.transient(3)
-    bench.session.command("stop when time > 100n")
+def test_cut_short_advance_fails():
+    at = (trimrun.WARM_PERIODS + 0.5) * trimrun.PERIOD
+    bench = trimrun.TrimBench(CutShort(f"{at:.6e}"), DECK, 1.2)
+    bench.start(32)
     with pytest.raises(SimulationError, match="stopped at"):
-        bench.transient(1)
-    bench.session.command("delete all")
+        bench.advance(2)
+
+
+def test_new_warm_up_clears_the_longer_run_before_it(bench):
+    bench.start(32)
+    bench.advance(5)
+    time = bench.start(31)
+    assert time[-1] < (trimrun.WARM_PERIODS + 1) * trimrun.PERIOD
+
+
+def test_offset_before_any_run_fails():
+    bench = trimrun.TrimBench(Session(), DECK, 1.2)
+    with pytest.raises(SimulationError, match="no transient"):
+        bench.offset_mv(32)
 
 
 def test_missing_vector_fails(bench):
-    bench.transient(1)
+    bench.start(32)
     with pytest.raises(SimulationError):
         bench.session.vector("v(nonexistent)")
 
