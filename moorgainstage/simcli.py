@@ -24,6 +24,27 @@ def pick_corner(process, temp):
     return min(matching, key=lambda c: (abs(c["temp"] - temp), c["name"]))
 
 
+def read_figures(output):
+    """Netlist kind and figures of the ramp from the output of signoff sim."""
+    if re.search(r"\bSchematic of\b", output):
+        kind = "schematic"
+    elif re.search(r"\b[Ee]xtracted\b", output):
+        kind = "extracted"
+    else:
+        raise ValueError("the run does not say whether it used the schematic or the extracted netlist")
+    figures = []
+    for line in output.splitlines():
+        match = re.match(r"^ramp [^:]+: (.*)$", line)
+        if match:
+            figures += [item.strip() for item in match.group(1).split(",")]
+    if not figures:
+        raise ValueError("the ramp gave no figures")
+    for figure in figures:
+        if not re.fullmatch(r"\w+=\S+", figure):
+            raise ValueError(f"unreadable figure '{figure}'")
+    return kind, figures
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="ramp of the whole macro")
     parser.add_argument("--corner", default="tt")
@@ -47,15 +68,15 @@ def main(argv=None):
                "--at", f"temp={temp:g}"]
     run = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     output = run.stdout + run.stderr
-    kind = "extracted" if re.search(r"^Extracted", output, re.M) else "schematic"
-    figures = []
-    for line in output.splitlines():
-        match = re.match(r"^ramp \S+: (.*)$", line)
-        if match:
-            figures += [item.strip() for item in match.group(1).split(",")]
-    if run.returncode != 0 or not figures:
+    try:
+        kind, figures = read_figures(output)
+    except ValueError as error:
         sys.stdout.write(output)
-        print("sim: the ramp gave no figures", file=sys.stderr)
+        print(f"sim: {error}", file=sys.stderr)
+        return 1
+    if run.returncode != 0:
+        sys.stdout.write(output)
+        print(f"sim: signoff sim exited with {run.returncode}", file=sys.stderr)
         return 1
     for figure in figures:
         print(f"  {figure:40s} ({kind})")

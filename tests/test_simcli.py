@@ -1,0 +1,54 @@
+# ---------------------------------------------------------------------------
+# test_simcli.py  corner choice and figure reading of make sim
+# ---------------------------------------------------------------------------
+
+from pathlib import Path
+
+import pytest
+
+from moorgainstage import simcli
+
+CASE = Path(__file__).parent / "cases" / "sim_ramp_ss_hot.txt"
+
+
+@pytest.mark.parametrize("process, temp, corner", [
+    ("tt", 27, "tt"), ("ss", 125, "ss_hot"), ("ss", -40, "ss_cold"), ("ff", 125, "ff_hot"),
+    ("ss", 100, "ss_hot"), ("ss", 0, "ss_cold"),
+])
+def test_corner_of_a_process(process, temp, corner):
+    assert simcli.pick_corner(process, temp)["name"] == corner
+
+
+def test_unknown_process_fails():
+    with pytest.raises(ValueError, match="unknown corner 'nokit'"):
+        simcli.pick_corner("nokit", 27)
+
+
+def test_figures_of_a_recorded_run():
+    kind, figures = simcli.read_figures(CASE.read_text())
+    assert kind == "schematic"
+    assert "error_mv=0.5056" in figures
+    assert "lead_ns=1.14" in figures
+
+
+def test_extracted_run_is_marked_so():
+    text = CASE.read_text().replace("Schematic of", "Extracted layout of")
+    kind, _ = simcli.read_figures(text)
+    assert kind == "extracted"
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    "Not a sign-off. Schematic of ota; runs in build",
+    "ramp tt: error_mv=0.3\n",
+    "ramp tt: error_mv 0.3\nNot a sign-off. Schematic of ota",
+])
+def test_missing_or_garbled_output_fails(text):
+    with pytest.raises(ValueError):
+        simcli.read_figures(text)
+
+
+@pytest.mark.parametrize("temp", ["130", "-41", "hot"])
+def test_temperature_outside_the_range_fails(temp):
+    with pytest.raises(SystemExit):
+        simcli.main(["--corner", "tt", "--temp", temp])
