@@ -10,7 +10,7 @@ moorgainstage gain error testbench
 .include benches/common/fixture.spice
 
 Vdd    vdd    0      {vdd}
-Vclk   clks   0      pulse(0 {vdd} 0 100p 100p {period/2-100p} {period})
+Vclk   clks   0      pulse({vdd} 0 {period/2} 100p 100p {period/2-100p} {period})
 
 * full-scale input, sign alternating every period, odd periods positive
 Vdiff  vdiff  0      pulse(-0.25 0.25 {3*period/4} 1n 1n {period-1n} {2*period})

@@ -13,7 +13,7 @@ moorgainstage ramp testbench
 .include benches/common/fixture.spice
 
 Vdd    vdd    0      {vdd}
-Vclk   clks   0      pulse(0 {vdd} 0 100p 100p {period/2-100p} {period})
+Vclk   clks   0      pulse({vdd} 0 {period/2} 100p 100p {period/2-100p} {period})
 
 * staircase, one step per period in the middle of p2, 1 ns edges
 Vdiff  vdiff  0  pwl(0 -0.25

@@ -10,7 +10,7 @@ moorgainstage offset trim testbench
 .include benches/common/fixture.spice
 
 Vdd    vdd    0      {vdd}
-Vclk   clks   0      pulse(0 {vdd} 0 100p 100p {period/2-100p} {period})
+Vclk   clks   0      pulse({vdd} 0 {period/2} 100p 100p {period/2-100p} {period})
 
 * inputs shorted at half supply
 Vdiff  vdiff  0  0
@@ -19,6 +19,5 @@ Vdiff  vdiff  0  0
 Iwit   vdd    wit    1u
 XMWIT  wit    wit    0    0    sg13_lv_nmos w=1u l=1u
 
-.options method=gear reltol=1e-4 rshunt=1e12
 .save v(voutp) v(voutn) v(wit)
 .end

@@ -82,3 +82,26 @@ Every bench now changes its input in the middle of p2.
 The settle bench named its slope measure after the sample-time vector that the
 next trim code needed, so the second code sampled at the wrong time. The slope
 measures now have their own names.
+
+2.5 Operating point at ss_cold
+------------------------------
+
+The operating point of the whole macro failed gmin and source stepping at
+ss_cold, and one trim run at the typical corner stopped at its first time
+point. Two causes were found. The series nodes of the NOR pull-up stacks in
+clkgen are defined only by leakage, which at -40 C leaves the Jacobian nearly
+singular (clkgen alone fails the same way). The benches also started with clk
+low, in the amplify configuration, which has no DC operating point. Every
+simulation now carries a 10 GOhm shunt on each node (``rshunt``), which lets
+clkgen converge by gmin stepping and moves a held plate by about 1 uV in one
+phase, and every clock source starts high, in p1, where each node has a DC
+path.
+
+2.6 Trim run time
+-----------------
+
+The first trim run started a new transient from the operating point for every
+code and took about 12 minutes of CPU per die. It now starts one transient for
+each temperature and supply and continues it from code to code with ngspice's
+``stop`` and ``resume``, because a code change settles within one period. One
+die takes 5 transients and about 5 minutes.

@@ -17,6 +17,7 @@ CELLS = ["ota", "cmfb", "bias", "refgen", "clkgen", "tgate", "caparray", "trimda
 KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice"
 MODELS = KIT / "models"
 
+SPICE_OPTIONS = "method=gear reltol=1e-4 rshunt=1e10"
 PERIOD = 200e-9
 WARM_PERIODS = 8
 SETTLE_PERIODS = 3
@@ -45,7 +46,7 @@ def write_header(folder, seed, vdd=1.2, temp=27):
         if not path.is_file():
             raise FileNotFoundError(f"kit model file {path} is missing")
         lines.append(f".lib {path} {section}")
-    lines += [f".option seed={seed}", f".temp {temp}", f".param vdd={vdd}"]
+    lines += [f".option seed={seed} {SPICE_OPTIONS}", f".temp {temp}", f".param vdd={vdd}"]
     header = folder / "header.spice"
     header.write_text("\n".join(lines) + "\n")
     netlist = folder / "cells.spice"

@@ -15,7 +15,7 @@ Vdd    vdd    0      {vdd}
 
 * The clock high of periods 32 and 35 is cancelled, so the amplify phases of
 * periods 31 and 34 run on for a further period.
-Vclk   clkp   0      pulse(0 {vdd} 0 100p 100p {period/2-100p} {period})
+Vclk   clkp   0      pulse({vdd} 0 {period/2} 100p 100p {period/2-100p} {period})
 Vlong  clks   clkp   pwl(0 0
 + {32*period} 0  {32*period+100p} {-vdd}  {32.5*period} {-vdd}  {32.5*period+100p} 0
 + {35*period} 0  {35*period+100p} {-vdd}  {35.5*period} {-vdd}  {35.5*period+100p} 0)

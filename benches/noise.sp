@@ -1,0 +1,263 @@
+moorgainstage input-referred noise testbench
+* ---------------------------------------------------------------------------
+* noise.sp  input-referred noise from .noise and kT/C
+* ---------------------------------------------------------------------------
+
+* The figure is an estimate. ngspice has no periodic noise analysis and its
+* devices are silent in transient, so the amplify phase is a .noise of the
+* held p2 configuration and the sample phase is the kT/C of the top plates.
+
+.param period = 200n
+.param code   = 32
+
+.include spice/moorgainstage.spice
+.include benches/common/fixture.spice
+
+Vdd        vdd    0      {vdd}
+
+* clock from p1 at t = 0, and a level source that holds it in either phase
+* for the operating points
+Vclk       clkp   0      pulse({vdd} 0 {period/2} 100p 100p {period/2-100p} {period})
+Vclklevel  clks   clkp   0
+
+* mid-scale input, also the .noise input source
+Vdiff      vdiff  0      dc 0 ac 1
+
+* ---------------------------------------------------------------------------
+* Hold paths
+* ---------------------------------------------------------------------------
+
+.param rplate   = 100k
+.param rcontrol = 1G
+
+* hold levels of the charge-held nodes
+Vleveltopp    leveltopp    0  0
+Vleveltopn    leveltopn    0  0
+Vlevelbotp1   levelbotp1   0  0
+Vlevelbotn1   levelbotn1   0  0
+Vlevelcm1     levelcm1     0  0
+Vlevelcm2     levelcm2     0  0
+
+* transient levels of the nodes that the servos regulate
+Vtargetvoutp  targetvoutp  0  0
+Vtargetvoutn  targetvoutn  0  0
+Vtargeto1p    targeto1p    0  0
+Vtargeto1n    targeto1n    0  0
+
+* capacitive feedback factor, refined from the operating point
+Vfeedback     feedback     0  0.43
+
+* Noiseless hold paths, opened during the transient. The plates are reset
+* every period, which for slow currents acts like a resistor of T/C, about
+* 100 kOhm. Through 1 GOhm the shot noise of the input-pair gate leakage at
+* 125 C would add tens of uV below 10 kHz that the sampled circuit never
+* sees, and 1 GOhm cannot hold the 20 nA of junction leakage on the C1 plates.
+Rholdtopp     xdut.topp    holdtopp     {rplate}    noisy=0
+Rholdtopn     xdut.topn    holdtopn     {rplate}    noisy=0
+Rholdbotp1    xdut.botp1   levelbotp1   {rplate}    noisy=0
+Rholdbotn1    xdut.botn1   levelbotn1   {rplate}    noisy=0
+Rholdcm1      xdut.cm1     holdcm1      {rcontrol}  noisy=0
+Rholdcm2      xdut.cm2     holdcm2      {rcontrol}  noisy=0
+
+* The capacitors are open at DC, so the differential loop and both
+* common-mode loops are open, and microvolts at a held node rail the outputs.
+* Servos on the hold levels close these loops at DC. The top-plate servo
+* feeds back the capacitive feedback factor, so the noise gain does not
+* change where the hold path takes over from the capacitors. The control
+* nodes see switch leakage far below 1 GOhm, hence the high gain there.
+Bholdtopp     holdtopp     0  V = v(leveltopp) + 0.5*v(feedback)*(v(voutp) - v(voutn) - v(targetvoutp) + v(targetvoutn))
+Bholdtopn     holdtopn     0  V = v(leveltopn) - 0.5*v(feedback)*(v(voutp) - v(voutn) - v(targetvoutp) + v(targetvoutn))
+Bholdcm1      holdcm1      0  V = v(levelcm1) + 500*(v(xdut.o1p) + v(xdut.o1n) - v(targeto1p) - v(targeto1n))
+Bholdcm2      holdcm2      0  V = v(levelcm2) + 500*(v(voutp) + v(voutn) - v(targetvoutp) - v(targetvoutn))
+
+* ngspice 45 runs no .noise under KLU, so Sparse is selected in case KLU is set
+.options method=gear reltol=1e-4 sparse
+
+* .noise writes nothing unless its own vectors are saved as well
+.save v(vdd) v(voutp) v(voutn) v(xdut.o1p) v(xdut.o1n) v(xdut.topp) v(xdut.topn)
++ v(xdut.botp1) v(xdut.botn1) v(xdut.cm1) v(xdut.cm2)
++ onoise_spectrum inoise_spectrum onoise_total inoise_total
+
+.csparam period   = {period}
+.csparam rplate   = {rplate}
+.csparam rcontrol = {rcontrol}
+
+.control
+
+* results outlive the analysis plots in the constant plot
+let supply          = vector(1)
+let sampleheld      = vector(10)
+let amplifyheld     = vector(10)
+let level           = vector(6)
+let sampledistance  = vector(1)
+let amplifydistance = vector(1)
+let leakage         = vector(1)
+let amplify_uvrms   = vector(1)
+
+* ---------------------------------------------------------------------------
+* Settling transient
+* ---------------------------------------------------------------------------
+
+foreach hold rholdtopp rholdtopn rholdbotp1 rholdbotn1 rholdcm1 rholdcm2
+  alter $hold = 1e15
+end
+
+* 30 periods, ending 1 ns before the clock edge that ends p2
+let tsample = 30.5*period - 1n
+let tamplify = 31*period - 1n
+tran 1n $&tamplify
+
+* levels at the end of p1 and of p2, on a 1 ns grid
+let supply[0] = v(vdd)[0]
+linearize v(xdut.topp) v(xdut.topn) v(xdut.botp1) v(xdut.botn1) v(xdut.cm1) v(xdut.cm2) v(voutp) v(voutn) v(xdut.o1p) v(xdut.o1n)
+let first = floor(tsample/1n + 0.5)
+let last = length(v(voutp)) - 1
+let k = 0
+foreach node xdut.topp xdut.topn xdut.botp1 xdut.botn1 xdut.cm1 xdut.cm2 voutp voutn xdut.o1p xdut.o1n
+  let sampleheld[k] = v($node)[first]
+  let amplifyheld[k] = v($node)[last]
+  let k = k + 1
+end
+
+foreach hold rholdtopp rholdtopn rholdbotp1 rholdbotn1
+  alter $hold = $&rplate
+end
+foreach hold rholdcm1 rholdcm2
+  alter $hold = $&rcontrol
+end
+
+* ---------------------------------------------------------------------------
+* Amplify phase, clock low
+* ---------------------------------------------------------------------------
+
+let k = 0
+foreach source vleveltopp vleveltopn vlevelbotp1 vlevelbotn1 vlevelcm1 vlevelcm2 vtargetvoutp vtargetvoutn vtargeto1p vtargeto1n
+  let value = amplifyheld[k]
+  alter $source dc = $&value
+  if k < 6
+    let level[k] = value
+  end
+  let k = k + 1
+end
+
+let low = -supply
+alter vclklevel dc = $&low
+op
+let c1 = @c.xdut.xcap.xc1p.c1[capacitance]
+let c2 = @c.xdut.xcap.xc2p.c1[capacitance]
+let cp = @n.xdut.xota.xm1n.nsg13_lv_pmos[cgg] + @c.xdut.xcap.cwtp[capacitance]
+let cp = cp + @n.xdut.xtopp.xmn.nsg13_lv_nmos[cdd] + @n.xdut.xtopp.xmp.nsg13_lv_pmos[cdd]
+let beta = c2/(c1 + c2 + cp)
+alter vfeedback dc = $&beta
+echo "capacitive feedback factor $&beta"
+
+* Leakage moves the plates off their transient levels, so the hold levels
+* are stepped until each plate sits at its transient value.
+repeat 6
+  op
+  let worst = 0
+  let k = 0
+  foreach node xdut.topp xdut.topn xdut.botp1 xdut.botn1
+    let miss = amplifyheld[k] - v($node)
+    if abs(miss) > worst
+      let worst = abs(miss)
+    end
+    let level[k] = level[k] + miss
+    let k = k + 1
+  end
+  let k = 0
+  foreach source vleveltopp vleveltopn vlevelbotp1 vlevelbotn1
+    let value = level[k]
+    alter $source dc = $&value
+    let k = k + 1
+  end
+  if worst < 1e-4
+    break
+  end
+end
+op
+
+* distance from the transient over the held nodes and the outputs
+let k = 0
+foreach node xdut.topp xdut.topn xdut.botp1 xdut.botn1 xdut.cm1 xdut.cm2 voutp voutn xdut.o1p xdut.o1n
+  let distance = abs(v($node) - amplifyheld[k])*1000
+  if distance > amplifydistance
+    let amplifydistance[0] = distance
+  end
+  if k < 4
+    let current = abs(level[k] - amplifyheld[k])/rplate*1e9
+    if current > leakage
+      let leakage[0] = current
+    end
+  end
+  let k = k + 1
+end
+echo "amplify operating point lies $&amplifydistance mV from the transient"
+echo "hold paths carry up to $&leakage nA of leakage"
+
+* The output is sampled at the end of p2, so its whole integrated noise
+* counts, referred to the input through the gain of 2.
+noise v(voutp,voutn) vdiff dec 20 10 10g
+let amplify_uvrms[0] = onoise_total/2*1e6
+
+* ---------------------------------------------------------------------------
+* Sample phase, clock high
+* ---------------------------------------------------------------------------
+
+alter vclklevel dc = 0
+let k = 0
+foreach source vleveltopp vleveltopn vlevelbotp1 vlevelbotn1 vlevelcm1 vlevelcm2 vtargetvoutp vtargetvoutn vtargeto1p vtargeto1n
+  let value = sampleheld[k]
+  alter $source dc = $&value
+  let k = k + 1
+end
+op
+
+let k = 0
+foreach node xdut.topp xdut.topn xdut.botp1 xdut.botn1 xdut.cm1 xdut.cm2 voutp voutn xdut.o1p xdut.o1n
+  let distance = abs(v($node) - sampleheld[k])*1000
+  if distance > sampledistance
+    let sampledistance[0] = distance
+  end
+  let k = k + 1
+end
+echo "sample operating point lies $&sampledistance mV from the transient"
+
+* In p1 the top plates are held by the vcmi switch, not by the OTA, and the
+* reset state of the OTA is lost when the loop settles in p2. Only the
+* thermal charge kT(C1 + C2 + Cp) that each top plate holds when p1a falls
+* reaches the output. Cp is the OTA gate, the top-plate switch and the wire.
+let cs_p = @c.xdut.xcap.xc1p.c1[capacitance] + @c.xdut.xcap.xc2p.c1[capacitance]
+let cs_n = @c.xdut.xcap.xc1n.c1[capacitance] + @c.xdut.xcap.xc2n.c1[capacitance]
+let gate_p = @n.xdut.xota.xm1n.nsg13_lv_pmos[cgg]
+let gate_n = @n.xdut.xota.xm1p.nsg13_lv_pmos[cgg]
+let switch_p = @n.xdut.xtopp.xmn.nsg13_lv_nmos[cdd] + @n.xdut.xtopp.xmp.nsg13_lv_pmos[cdd]
+let switch_n = @n.xdut.xtopn.xmn.nsg13_lv_nmos[cdd] + @n.xdut.xtopn.xmp.nsg13_lv_pmos[cdd]
+let cp_p = gate_p + switch_p + @c.xdut.xcap.cwtp[capacitance]
+let cp_n = gate_n + switch_n + @c.xdut.xcap.cwtn[capacitance]
+let kelvin = @rholdtopp[temp] + 273.15
+let sample_var = boltz*kelvin*(cs_p + cp_p + cs_n + cp_n)/((cs_p + cs_n)/2)^2
+let sample_uvrms = sqrt(sample_var)*1e6
+let cp_ff = (cp_p + cp_n)/2*1e15
+echo "top-plate parasitic $&cp_ff fF per side at $&kelvin K"
+
+* ---------------------------------------------------------------------------
+* Figures
+* ---------------------------------------------------------------------------
+
+let op_distance_mv = amplifydistance
+if sampledistance > op_distance_mv
+  let op_distance_mv = sampledistance
+end
+echo "op_distance_mv = $&op_distance_mv"
+if op_distance_mv > 10
+  echo "error: operating point more than 10 mV from the transient"
+  quit 1
+end
+
+let input_uvrms = sqrt(sample_uvrms^2 + amplify_uvrms^2)
+echo "sample_uvrms = $&sample_uvrms"
+echo "amplify_uvrms = $&amplify_uvrms"
+echo "input_uvrms = $&input_uvrms"
+.endc
+.end
