@@ -166,4 +166,61 @@ one core per ngspice process, with other simulations sharing the machine, so
 the times are upper bounds. The table below gives the time of one run and the
 number of runs in a whole sign-off.
 
-RUNTIME_TABLE
+.. list-table::
+   :header-rows: 1
+   :widths: 15 15 15 15 40
+
+   * - Bench
+     - CPU per run (s)
+     - Runs
+     - CPU in all (min)
+     - Run that gave the time
+   * - ramp
+     - 150
+     - 4
+     - 10
+     - sim ramp tt
+   * - settle
+     - 553
+     - 4
+     - 37
+     - sim settle tt (five trim codes)
+   * - settle10
+     - 120
+     - 1
+     - 2
+     - sim settle10 tt
+   * - gain
+     - 118
+     - 40
+     - 79
+     - sim gain tt (10 samples)
+   * - noise
+     - 130
+     - 4
+     - 9
+     - sim noise tt at 125 C
+   * - loop
+     - LOOP_CPU
+     - 4
+     - LOOP_TOTAL
+     - LOOP_RUN
+   * - startup
+     - 86
+     - 4
+     - 6
+     - sim startup tt
+   * - trim
+     - 285
+     - 12
+     - 57
+     - sim trim tt (2 samples)
+   * - switches, ota_dc
+     - under 5
+     - 8
+     - under 1
+     - sim switches, sim ota_dc
+
+The whole sign-off therefore takes about 3.5 hours of CPU, or about 30 minutes
+on 8 cores and under 2 hours on 2 cores when the runs share the cores evenly.
+The gain and trim benches take more than half of it.

@@ -131,6 +131,13 @@ class TrimBench:
                                             self.session.vector("v(voutn)"))]
         samples = [_at(time, difference, k * PERIOD - 0.5e-9)
                    for k in range(self.periods - AVERAGED + 1, self.periods + 1)]
+        ends = [(k * PERIOD - 0.5e-9) for k in range(self.periods - AVERAGED + 1, self.periods + 1)]
+        common = [(p + n) / 2 for p, n in zip(self.session.vector("v(voutp)"),
+                                              self.session.vector("v(voutn)"))]
+        for instant in ends:
+            shift = (_at(time, common, instant) - self.vdd / 2) * 1e3
+            print(f"code {code} at {instant * 1e6:.4f} us: output common mode {shift:.2f} mV "
+                  "from vdd/2")
         drift = abs(samples[-1] - samples[0]) / GAIN * 1e3
         if drift > 0.02:
             raise SimulationError(f"code {code}: output still moving, {drift:.3f} mV over "
