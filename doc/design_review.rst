@@ -58,10 +58,20 @@ The findings of the first review are listed in the following table.
        .noise linearise a railed OTA.
      - blocks pm_diff, pm_cm, noise
      - The loop and noise benches run a settling transient, then hold every
-       charge-held node at its end-of-p2 value through 1 GOhm noiseless
-       paths and print the distance of the operating point from the
-       transient. A distance above 10 mV stops the run with an error.
-     - DR3_RESULT
+       charge-held node at its end-of-p2 value through noiseless paths and
+       print the distance of the operating point from the transient. A
+       distance above 10 mV stops the run with an error. Two departures
+       were needed. Fixed holds leave every loop open at DC and rail the
+       outputs on microvolts of hold error, so each hold source carries a
+       noiseless controlled term that closes the loop at DC as the
+       capacitors do in p2. In the noise bench the plate holds are
+       100 kOhm, which is the T/C that the reset of every period presents
+       to slow currents. Through 1 GOhm the 20 nA of junction leakage on
+       the C1 plates at 125 C moved the operating point to a second
+       solution, and the gate-leakage shot noise of the input pair added
+       noise below 10 kHz that the sampled circuit never sees.
+     - Sim loop at all corners: at most 0.14 mV, and 0.23 mV with gates
+       four times wider. Sim noise tt at 125 C: 0.39 mV. DR3_CASE
    * - DR-4
      - A fixed unit current gives a trim step that follows 1/gm1, so a die
        trimmed at 27 C reads 1.3 to 1.5 mV at 125 C.
@@ -79,7 +89,12 @@ The findings of the first review are listed in the following table.
      - can block settling
      - Tail 150 uA, in-loop gates of 250/250 um, input gates of 64/80 um.
      - Sim switches ss_cold: 0.49 kOhm at mid-supply for the in-loop gates
-       (row switch_ron) and 2.0 kOhm worst for the input gates. DR5_RESULT
+       (row switch_ron) and 2.0 kOhm worst for the input gates. Sim loop
+       with the Miller network of failures note 1.6: 77 degrees at 42 MHz
+       at ss_hot, below the 50 MHz target, and 72 degrees at 85 MHz at
+       ss_cold. Gates four times wider give 68 instead of 72 degrees at
+       ss_cold and cost 13 to 15 degrees at the other corners, because their
+       capacitance outweighs their resistance, so the drawn width was kept. The settle bench prints both slopes at every corner.
    * - DR-6
      - A chord gain below 66 dB at any corner fails gain_error once
        settling is counted at its full share.
@@ -201,10 +216,10 @@ number of runs in a whole sign-off.
      - 9
      - sim noise tt at 125 C
    * - loop
-     - LOOP_CPU
+     - 104 to 218
      - 4
-     - LOOP_TOTAL
-     - LOOP_RUN
+     - 9
+     - sim loop, all corners (ss_cold is the slowest)
    * - startup
      - 86
      - 4

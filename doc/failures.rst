@@ -23,9 +23,10 @@ The pair was moved to 0.25 um (sg13_lv_pmos, 160 um in 16 fingers), which gives
 1.2 Miller capacitor larger than needed
 ---------------------------------------
 
-With the planned 1.5 pF the loop crossed over below 50 MHz. The capacitor was
-reduced to about 1.2 pF, which keeps the phase margin above 60 degrees in the
-OTA bench at every corner.
+With the planned 1.5 pF the OTA alone crossed over below 50 MHz. The capacitor
+was first reduced to about 1.2 pF, which kept the phase margin above 60
+degrees in the OTA bench at every corner. It went back to 1.5 pF with the
+real switch loads (see 1.6).
 
 1.3 Reference nodes kicked by the switches
 ------------------------------------------
@@ -51,6 +52,20 @@ The first top level used 24/48 um in-loop gates and 8/16 um input gates. At
 ss_cold and mid-supply both halves barely conduct: the tgate bench read
 4.1 kOhm and 12.4 kOhm. The gates were widened to 250/250 um and 64/80 um,
 which read 0.49 kOhm and 2.0 kOhm there.
+
+1.6 Phase margin with the real switch loads
+-------------------------------------------
+
+The OTA held more than 63 degrees in its own bench, but the amplify-phase loop
+of the whole macro read 48 to 55 degrees once the 250/250 um gates of 1.5
+were in place (sim loop, all corners), and gates four times wider were worse
+still. The drain capacitance of those gates and the CMFB capacitors load the
+outputs and pull the output pole down. The nulling resistor was doubled to
+about 2.4 kOhm, which moves the compensation zero onto that pole, and the
+Miller capacitors were raised from 28 to 32 um squares. The loop then reads 72
+to 79 degrees at 42 to 85 MHz over the four corners. Tripling the resistor
+instead gave 44 degrees at ss_cold, where the zero lifted the crossover to
+128 MHz.
 
 2 Testbenches
 =============

@@ -34,9 +34,11 @@ XMLP   outp  cm2 vdd vdd sg13_lv_pmos w=120u l=0.5u ng=30
 XMLN   outn  cm2 vdd vdd sg13_lv_pmos w=120u l=0.5u ng=30
 
 * --- Miller compensation ----------------------------------------------------------
-XRZP   o1p  zp  vss rppd w=1u l=4.5u b=0
-XRZN   o1n  zn  vss rppd w=1u l=4.5u b=0
-XCCP   zp   outp cap_cmim w=28u l=28u
-XCCN   zn   outn cap_cmim w=28u l=28u
+* The amplify-phase gates and the CMFB capacitors load the outputs, so the
+* zero is placed below the output pole rather than at infinity.
+XRZP   o1p  zp  vss rppd w=1u l=9u b=0       $ about 2.4 kOhm, left-half-plane zero
+XRZN   o1n  zn  vss rppd w=1u l=9u b=0
+XCCP   zp   outp cap_cmim w=32u l=32u        $ about 1.5 pF, 62 degrees or more with the real loads
+XCCN   zn   outn cap_cmim w=32u l=32u
 
 .ends ota
