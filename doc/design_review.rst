@@ -71,7 +71,10 @@ The findings of the first review are listed in the following table.
        solution, and the gate-leakage shot noise of the input pair added
        noise below 10 kHz that the sampled circuit never sees.
      - Sim loop at all corners: at most 0.14 mV, and 0.23 mV with gates
-       four times wider. Sim noise tt at 125 C: 0.39 mV. DR3_CASE
+       four times wider. Sim noise tt at 125 C: 0.39 mV. Sim loop ss_cold at code 31: 0.012 mV.
+       The held operating point of the noise bench does not converge at
+       ss_cold at -40 C with code 31 or 32, and that case stands on the
+       pending list (noise_op_ss_cold).
    * - DR-4
      - A fixed unit current gives a trim step that follows 1/gm1, so a die
        trimmed at 27 C reads 1.3 to 1.5 mV at 125 C.
