@@ -42,8 +42,9 @@ The findings of the first review are listed in the following table.
        comparing the code with its upper neighbour (product code
        ``moorgainstage.trim.search``).
      - The search tests with offsets of +0.3, -0.3, +12.7 and -12.7 mV in
-       both transfer senses pass. The trim bench prints signed residuals
-       (sim trim tt, 2 samples: -0.03 and +0.16 mV).
+       both transfer senses pass. The trim bench prints signed residuals.
+       In the sign-off run of commit c646603 the 12 residuals lie between
+       -0.21 and +0.16 mV, and offset_trimmed reads 0.31 mV.
    * - DR-2
      - With no feedback in p1 the first stage amplifies the untrimmed offset
        into saturation, and the next amplify phase starts from the previous
@@ -51,8 +52,11 @@ The findings of the first review are listed in the following table.
      - costs margin
      - Both OTA stages are reset differentially in p1.
      - The settle bench prints the end-of-p1 differentials at codes 0, 24,
-       32, 40 and 63. Sim settle tt: at most 1.6 mV on the first stage and
-       0.12 mV at the output, worst settling error 0.0006 %.
+       32, 40 and 63. In the sign-off run of commit c646603 they are at
+       most 1.6 mV on the first stage and 0.12 mV at the output at tt, and
+       27 and 34 mV at ss_cold, where the reset gates are slowest. Every
+       code settles within 0.0010 to 0.0017 % at ss_cold, as code 32 does
+       (0.0013 %).
    * - DR-3
      - The amplify configuration has no DC operating point, so .ac and
        .noise linearise a railed OTA.
@@ -83,9 +87,10 @@ The findings of the first review are listed in the following table.
        an ibias current in an rppd resistor. The trim run clears its vectors
        for each condition, prints a temperature witness and fails on a run
        that is cut short (pytest cases with planted breakpoints).
-     - The trim bench prints the step at -40, 27 and 125 C. Sim trim tt,
-       2 samples: 0.35, 0.33 and 0.28 mV, a spread of up to 16.5 % against
-       the 10 % target. Still open and listed as trim_step_spread.
+     - The trim bench prints the step at -40, 27 and 125 C. In the
+       sign-off run of commit c646603 the step falls at 125 C in every one
+       of the 12 samples, by 11.0 to 20.4 % against the 10 % target. Still
+       open and listed as trim_step_spread. offset_hot is met at 0.44 mV.
    * - DR-5
      - 2 kOhm in-loop gates, a 100 uA tail and 55 degrees leave no settling
        margin at ss_hot.
@@ -97,7 +102,9 @@ The findings of the first review are listed in the following table.
        at ss_hot, below the 50 MHz target, and 72 degrees at 85 MHz at
        ss_cold. Gates four times wider give 68 instead of 72 degrees at
        ss_cold and cost 13 to 15 degrees at the other corners, because their
-       capacitance outweighs their resistance, so the drawn width was kept. The settle bench prints both slopes at every corner.
+       capacitance outweighs their resistance, so the drawn width was kept. The settle bench prints both slopes at every corner. At ss_hot
+       they are 46 to 52 V/us over the five codes (sign-off run of commit
+       c646603).
    * - DR-6
      - A chord gain below 66 dB at any corner fails gain_error once
        settling is counted at its full share.
@@ -105,8 +112,9 @@ The findings of the first review are listed in the following table.
      - Chord gain of at least 70 dB at every corner (rows chord_gain_pos
        and chord_gain_neg).
      - Sim ota_dc: 74.5 dB at tt, 76.1 dB at ss_cold, 68.9 dB at ss_hot and
-       70.8 dB at ff_hot. ss_hot misses by 1.1 dB and is listed. Sim gain tt,
-       10 samples: -0.10 % against 0.3 %.
+       70.8 dB at ff_hot. ss_hot misses by 1.1 dB and is listed. In the
+       sign-off run of commit c646603 gain_error reads -0.147 % at ss_hot
+       against 0.3 %.
    * - DR-7
      - The CPU budget rested on no measured run and undercounted the trim.
      - risks the CI time
@@ -138,8 +146,9 @@ The cases of the second review are listed in the following table.
      - The trim reference is an ibias current mirrored into an rppd
        resistor, which does not follow vdd. The trim bench measures the
        27 C code at 1.08 and 1.32 V (row offset_supply).
-     - Sim trim tt, 2 samples: the offset moved by at most 0.07 mV between
-       1.08, 1.2 and 1.32 V.
+     - In the sign-off run of commit c646603 the offset of the 12 samples
+       moved by at most 0.11 mV between 1.2 V and either end, and
+       offset_supply reads 0.44 mV.
    * - R2-2
      - With a 0.3 ns lead and 1 ns edges at ff_hot the input NMOS turns off
        before the top-plate switch, so bottom-plate sampling is lost.
@@ -239,6 +248,7 @@ number of runs in a whole sign-off.
      - under 1
      - sim switches, sim ota_dc
 
-The whole sign-off therefore takes about 3.5 hours of CPU, or about 30 minutes
-on 8 cores and under 2 hours on 2 cores when the runs share the cores evenly.
-The gain and trim benches take more than half of it.
+The sum is about 3.5 hours of CPU. The sign-off run of ``make check`` on
+commit c646603 took 27 minutes on 8 cores and 206 minutes of CPU, which puts a
+2-core machine at about 105 minutes, close to the two-hour limit of CI. The
+gain and trim benches take more than half of it.

@@ -57,14 +57,69 @@ together.
 
 ## 3 Results
 
-The table below lists the figures of the typical corner on the schematic
-netlist (every block in transistors, junction areas from the kit's device
-wrapper, estimated wire loads). Each figure names the run that made it.
+Every figure below comes from one run, the sign-off of `make check` on
+commit c646603 (2026-12-24), on the schematic netlist: every block in
+transistors, junction areas from the kit's device wrapper and estimated wire
+loads. A figure is the worst over the four corners of the following table
+unless a corner is named, and a mismatch row takes |mean| + 3 sigma of its
+samples.
 
-RESULTS_TABLE
+| Corner  | Process | vdd    | Temperature |
+|---------|---------|--------|-------------|
+| tt      | tt      | 1.20 V | 27 C        |
+| ss_cold | ss      | 1.08 V | -40 C       |
+| ss_hot  | ss      | 1.08 V | 125 C       |
+| ff_hot  | ff      | 1.32 V | 125 C       |
 
-The whole list of rows, with the figures still unmet, is printed by
-`make check`, and the rows not yet met stand in `signoff/pending`.
+The rows of the specification are listed in the following table.
+
+| Row              | Limit            | Figure        | Where                    | Status |
+|------------------|------------------|---------------|--------------------------|--------|
+| function_tt      | at most 2 mV     | 0.29 mV       | tt                       | met |
+| function         | at most 2 mV     | 0.50 mV       | ss_hot                   | met |
+| settling         | at most 0.05 %   | 0.0017 %      | ss_cold                  | met |
+| gain_error       | within 0.3 %     | -0.147 %      | ss_hot, 10 samples       | met |
+| noise (estimate) | at most 180 uV   | 158 uV        | ff_hot at 125 C          | met |
+| offset_trimmed   | within 0.5 mV    | 0.31 mV       | tt, 12 samples           | met |
+| offset_untrimmed | reported         | -2.62 mV      | tt, 12 samples           | reported |
+| offset_cold      | within 1.5 mV    | 0.35 mV       | worst of 12 samples      | met |
+| offset_hot       | within 1.5 mV    | -0.44 mV      | worst of 12 samples      | met |
+| pm_diff          | at least 55 deg  | 71.9 deg      | ss_cold                  | met |
+| pm_cm            | at least 55 deg  | 113.2 deg     | ff_hot                   | met |
+| power            | at most 1.5 mW   | 0.86 mW       | tt                       | met |
+| startup          | within 20 mV     | 12.4 mV       | ss_hot                   | met |
+| settling_10msps  | at most 0.05 %   | 0.00017 %     | tt                       | met (stretch) |
+| model_match, sfdr | at most 1 mV, at least 70 dB | | | model not built yet |
+
+The project adds rows of its own for the design review, listed in the
+following table.
+
+| Row              | Limit            | Figure        | Where                    | Status |
+|------------------|------------------|---------------|--------------------------|--------|
+| switch_ron       | at most 500 Ohm  | 488 Ohm       | ss_cold                  | met |
+| chord_gain_pos, chord_gain_neg | at least 70 dB | 68.9 dB | ss_hot          | missed, pending |
+| clock_lead       | at least 0 ns    | 0.70 ns       | ff_hot                   | met |
+| output_hold      | at least 1.0 ns  | 1.65 ns       | ff_hot                   | met |
+| offset_supply    | within 0.5 mV    | 0.44 mV       | tt, 12 samples           | met |
+| trim_step_spread | at most 10 %     | 20.4 %        | worst of 12 samples      | missed, pending |
+
+The ramp at the typical corner is plotted below (`doc/plots/ramp_plot.py`
+writes the plot from the samples of that run). The deviation from 2 x input
+is the gain error of about -0.06 %, and the deviation from the fitted line
+is below 0.01 mV.
+
+![Ramp at the typical corner](doc/plots/ramp_tt.png)
+
+The whole list of rows is printed by `make check`, and every row not yet met
+or not yet built stands in `signoff/pending` with its reason. The noise figure
+is an estimate from .noise in the held amplify configuration and kT/C, because
+ngspice has no periodic noise analysis. In the run above the operating point
+of some gain and noise runs converged only by ngspice's transient fallback,
+which sign-off notes. The held operating point of the noise bench does not
+converge at ss_cold at -40 C, which the noise row (run at 125 C) does not
+reach, and the first-stage CMFB loop shows a large return ratio at 180 degrees
+from 10 to 300 kHz whose stability is not checked yet. Both are listed as
+pending.
 
 ## 4 Use
 
