@@ -6,6 +6,7 @@ import argparse
 import os
 import re
 import sys
+import tomllib
 from pathlib import Path
 
 from .ngspice import Session, SimulationError
@@ -17,7 +18,7 @@ CELLS = ["ota", "cmfb", "bias", "refgen", "clkgen", "tgate", "caparray", "trimda
 KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice"
 MODELS = KIT / "models"
 
-SPICE_OPTIONS = "method=gear reltol=1e-4 rshunt=1e10"
+CONFIG = ROOT / "signoff" / "moorgainstage.toml"
 PERIOD = 200e-9
 WARM_PERIODS = 8
 SETTLE_PERIODS = 3
@@ -46,7 +47,8 @@ def write_header(folder, seed, vdd=1.2, temp=27):
         if not path.is_file():
             raise FileNotFoundError(f"kit model file {path} is missing")
         lines.append(f".lib {path} {section}")
-    lines += [f".option seed={seed} {SPICE_OPTIONS}", f".temp {temp}", f".param vdd={vdd}"]
+    options = tomllib.loads(CONFIG.read_text())["spice"]["options"]
+    lines += [f".option seed={seed} {options}", f".temp {temp}", f".param vdd={vdd}"]
     header = folder / "header.spice"
     header.write_text("\n".join(lines) + "\n")
     netlist = folder / "cells.spice"
@@ -127,14 +129,14 @@ class TrimBench:
             raise SimulationError("no transient started")
         self.set_code(code)
         time = self.advance(SETTLE_PERIODS)
-        difference = [p - n for p, n in zip(self.session.vector("v(voutp)"),
-                                            self.session.vector("v(voutn)"))]
-        samples = [_at(time, difference, k * PERIOD - 0.5e-9)
-                   for k in range(self.periods - AVERAGED + 1, self.periods + 1)]
-        ends = [(k * PERIOD - 0.5e-9) for k in range(self.periods - AVERAGED + 1, self.periods + 1)]
-        common = [(p + n) / 2 for p, n in zip(self.session.vector("v(voutp)"),
-                                              self.session.vector("v(voutn)"))]
-        for instant in ends:
+        positive = self.session.vector("v(voutp)")
+        negative = self.session.vector("v(voutn)")
+        difference = [p - n for p, n in zip(positive, negative)]
+        common = [(p + n) / 2 for p, n in zip(positive, negative)]
+        instants = [k * PERIOD - 0.5e-9
+                    for k in range(self.periods - AVERAGED + 1, self.periods + 1)]
+        samples = [_at(time, difference, instant) for instant in instants]
+        for instant in instants:
             shift = (_at(time, common, instant) - self.vdd / 2) * 1e3
             print(f"code {code} at {instant * 1e6:.4f} us: output common mode {shift:.2f} mV "
                   "from vdd/2")
