@@ -7,7 +7,9 @@ moorgainstage failures
 ======================
 
 Each failure met while the macro was brought up is kept here with its cause
-and the fix that was applied.
+and the fix that was applied. Every figure here comes from a simulation of the
+schematic netlist, and a run named ``sim BENCH CORNER`` is ``signoff sim
+signoff/moorgainstage.toml BENCH --corner CORNER``.
 
 1 Circuit
 =========
@@ -18,7 +20,7 @@ and the fix that was applied.
 The first OTA cut used an input pair of 1 um length. It ran at a gm/Id near 7
 and left the differential loop far below the crossover that settling needs.
 The pair was moved to 0.25 um (sg13_lv_pmos, 160 um in 16 fingers), which gives
-1.6 mS at the typical corner.
+1.6 mS at the typical corner in the OTA block bench.
 
 1.2 Miller capacitor larger than needed
 ---------------------------------------
@@ -51,7 +53,7 @@ with vdd.
 The first top level used 24/48 um in-loop gates and 8/16 um input gates. At
 ss_cold and mid-supply both halves barely conduct: the tgate bench read
 4.1 kOhm and 12.4 kOhm. The gates were widened to 250/250 um and 64/80 um,
-which read 0.49 kOhm and 2.0 kOhm there.
+which read 0.49 kOhm and 2.0 kOhm in the same run.
 
 1.6 Phase margin with the real switch loads
 -------------------------------------------
@@ -120,3 +122,30 @@ code and took about 12 minutes of CPU per die. It now starts one transient for
 each temperature and supply and continues it from code to code with ngspice's
 ``stop`` and ``resume``, because a code change settles within one period. One
 die takes 5 transients and about 5 minutes.
+
+2.7 Held operating points
+-------------------------
+
+The loop and noise benches first held each charge-held node through 1 GOhm
+from a fixed source. Every loop is then open at DC, and the operating point
+railed the outputs, 400 to 600 mV from the transient. Each hold now closes its
+loop at DC through a noiseless controlled source. The loop bench also needed
+starting guesses at ss_cold, taken from the end of the transient with
+``.nodeset``, and the noise bench still fails at ss_cold at -40 C (listed as
+pending).
+
+2.8 Compact models in the trim run
+----------------------------------
+
+The trim run drives ngspice as a shared library, which reads no start-up file,
+so the kit's PSP models were unknown and the first run stopped at its first
+device. The trim run now loads every compact model of the kit with ``osdi``
+before it sources the deck.
+
+2.9 Figures of make sim at another temperature
+----------------------------------------------
+
+``make sim CORNER=ss TEMP=125`` ran the ramp but printed no figures, because
+the output line then reads ``ramp ss_hot temp=125.0:`` and the reader expected
+one word before the colon. The reader now takes anything up to the colon and
+fails on a figure it cannot read, with a test on a recorded run.
