@@ -6,13 +6,17 @@ SHELL       := /bin/bash
 .SHELLFLAGS := -o pipefail -c
 
 PYTHON  ?= python3
+PYTHON_EXE ?= python3
+MAGIC   := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+DRAWN   := ota cmfb caparray
+GDS     := $(DRAWN:%=build/layout/%.gds)
 CORNER  ?= tt
 TEMP    ?= 27
 DIE     ?= mc01
 CONFIGS := $(wildcard signoff/*.toml)
 RUNS    := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: sim trim check test signoff pending layout model
+.PHONY: sim trim check test gds signoff pending layout model
 
 sim:
 	$(PYTHON) -m moorgainstage.simcli --corner '$(CORNER)' --temp '$(TEMP)'
@@ -20,7 +24,7 @@ sim:
 trim:
 	$(PYTHON) -m moorgainstage.trimrun --die '$(DIE)' --out build/trim/$(DIE).txt
 
-check: test signoff pending
+check: test gds signoff pending
 
 test:
 	$(PYTHON) -m pytest -q tests
@@ -33,8 +37,24 @@ signoff:
 pending:
 	@echo "signoff/pending:"; cat signoff/pending
 
-layout:
-	@echo "make layout: the layout of ota, cmfb and caparray is not built yet" >&2; exit 1
+# ---------------------------------------------------------------------------
+# Drawn core
+# ---------------------------------------------------------------------------
+
+gds: $(GDS)
+
+# Magic leaves EXTBlock off the rppd bodies, so a block with resistors has a
+# fix script that adds it to the written GDS.
+build/layout/%.gds: layout/%.tcl
+	@mkdir -p build/layout
+	$(MAGIC) $< </dev/null
+	if [ -f layout/$*_fix.py ]; then $(PYTHON_EXE) layout/$*_fix.py $@; fi
+	@test -s $@
+
+layout: gds
+	@mkdir -p build; status=0; for block in $(DRAWN); do \
+	  signoff run signoff/$$block.toml | tee build/signoff-$$block.log || status=1; \
+	done; exit $$status
 
 model:
 	@echo "make model: the error-and-noise model is not built yet" >&2; exit 1

@@ -5,6 +5,7 @@ moorgainstage gain error testbench
 
 .param period = 200n
 .param code   = 32
+.param warm   = 21
 
 .include spice/moorgainstage.spice
 .include benches/common/fixture.spice
@@ -19,18 +20,21 @@ Vdiff  vdiff  0      pulse(-0.25 0.25 {3*period/4} 1n 1n {period-1n} {2*period})
 .save v(voutp) v(voutn) v(vinps) v(vinns) v(vdd)
 
 .csparam period = {period}
+.csparam warm   = {warm}
 
 .control
-tran 1n 7.002u
+let tstop = (warm + 4)*period + 2n
+tran 1n $&tstop
 let vod = v(voutp) - v(voutn)
 let vid = v(vinps) - v(vinns)
 let vdd = v(vdd)[0]
 let sum_out = 0
 let sum_in = 0
+let sum_cm = 0
 
-* periods 31 to 34, each sample at the clock edge that ends its p2
-let k = 31
-while k < 35
+* four periods after the warm-up, each sample at the clock edge that ends its p2
+let k = warm
+while k < warm + 4
   let tsample = (k + 1)*period
   let tinput = k*period + period/2
   meas tran vout find vod at=$&tsample
@@ -42,9 +46,12 @@ while k < 35
   let sign = 2*(k - 2*floor(k/2)) - 1
   let sum_out = sum_out + sign*vout
   let sum_in = sum_in + sign*vin
+  let sum_cm = sum_cm + cm_mv
   let k = k + 1
 end
 let error_pct = (sum_out/(2*sum_in) - 1)*100
 echo "error_pct = $&error_pct"
+let output_cm_mv = sum_cm/4
+echo "output_cm_mv = $&output_cm_mv"
 .endc
 .end

@@ -45,6 +45,15 @@ XRO    voutp voutn p1 p1b vdd vss tgate wn=64u wp=80u
 
 * core
 XCAP   topp topn botp1 botp2 botn1 botn2 vss                caparray
+
+* estimated wire loads between the blocks
+CWTP   topp   vss  20f
+CWTN   topn   vss  20f
+CWB1P  botp1  vss  15f
+CWB2P  botp2  vss  15f
+CWB1N  botn1  vss  15f
+CWB2N  botn2  vss  15f
+
 XOTA   vdd vss topn topp otap otan o1p o1n foldp foldn cm1 cm2
 +      btail ibias bncas bpcas                              ota
 XCMO   vdd vss voutp voutn ctrl2 vocm vnom2 p1 p1b p2 p2b   cmfb
@@ -70,45 +79,7 @@ Icm1   0     ctrl1  dc 0 ac 0
 * Fixture
 * ---------------------------------------------------------------------------
 
-* Sources and loads repeat benches/common/fixture.spice, whose XDUT line
-* names the macro without probes.
-
-* bias current
-Ibias  vdd    ibias  10u
-Rbias  vdd    ibias  10Meg
-
-* clock through 50 Ohm
-Rclk   clks   clk    50
-
-* inputs at half supply common mode, 100 Ohm source
-Binp   vinps  0      v = v(vdd)/2 + v(vdiff)/2
-Binn   vinns  0      v = v(vdd)/2 - v(vdiff)/2
-Rinp   vinps  vinp   100
-Rinn   vinns  vinn   100
-
-* static trim code through 1 kOhm
-.param bit5 = {floor(code/32) - 2*floor(code/64)}
-.param bit4 = {floor(code/16) - 2*floor(code/32)}
-.param bit3 = {floor(code/8)  - 2*floor(code/16)}
-.param bit2 = {floor(code/4)  - 2*floor(code/8)}
-.param bit1 = {floor(code/2)  - 2*floor(code/4)}
-.param bit0 = {floor(code)    - 2*floor(code/2)}
-Vt5    t5s    0      {vdd*bit5}
-Vt4    t4s    0      {vdd*bit4}
-Vt3    t3s    0      {vdd*bit3}
-Vt2    t2s    0      {vdd*bit2}
-Vt1    t1s    0      {vdd*bit1}
-Vt0    t0s    0      {vdd*bit0}
-Rt5    t5s    trim5  1k
-Rt4    t4s    trim4  1k
-Rt3    t3s    trim3  1k
-Rt2    t2s    trim2  1k
-Rt1    t1s    trim1  1k
-Rt0    t0s    trim0  1k
-
-* SAR ADC input, 1 pF per side
-XCLP   voutp  0      cap_cmim w=25.77u l=25.77u
-XCLN   voutn  0      cap_cmim w=25.77u l=25.77u
+.include benches/common/sources.spice
 
 XDUT   vdd 0 vinp vinn voutp voutn clk ibias trim5 trim4 trim3 trim2 trim1 trim0
 +      moorgainstage_probed gatescale={gatescale}

@@ -23,6 +23,10 @@ Vclklevel  clks   clkp   0
 * mid-scale input, also the .noise input source
 Vdiff      vdiff  0      dc 0 ac 1
 
+* AC currents into the top plates, for the capacitance reads
+Itopp      0      xdut.topp  dc 0 ac 0
+Itopn      0      xdut.topn  dc 0 ac 0
+
 * ---------------------------------------------------------------------------
 * Hold paths
 * ---------------------------------------------------------------------------
@@ -75,6 +79,7 @@ Bholdcm2      holdcm2      0  V = v(levelcm2) + 500*(v(voutp) + v(voutn) - v(tar
 
 * .noise writes nothing unless its own vectors are saved as well
 .save v(vdd) v(voutp) v(voutn) v(xdut.o1p) v(xdut.o1n) v(xdut.topp) v(xdut.topn)
++ v(vinp) v(vinps) v(vinn) v(vinns)
 + v(xdut.botp1) v(xdut.botn1) v(xdut.cm1) v(xdut.cm2)
 + onoise_spectrum inoise_spectrum onoise_total inoise_total
 
@@ -93,6 +98,8 @@ let sampledistance  = vector(1)
 let amplifydistance = vector(1)
 let leakage         = vector(1)
 let amplify_uvrms   = vector(1)
+let capacitance     = vector(4)
+let sample_uvrms    = vector(1)
 
 * ---------------------------------------------------------------------------
 * Settling transient
@@ -127,6 +134,59 @@ foreach hold rholdcm1 rholdcm2
 end
 
 * ---------------------------------------------------------------------------
+* Sample phase, clock high
+* ---------------------------------------------------------------------------
+
+alter vclklevel dc = 0
+let k = 0
+foreach source vleveltopp vleveltopn vlevelbotp1 vlevelbotn1 vlevelcm1 vlevelcm2 vtargetvoutp vtargetvoutn vtargeto1p vtargeto1n
+  let value = sampleheld[k]
+  alter $source dc = $&value
+  let k = k + 1
+end
+op
+
+let k = 0
+foreach node xdut.topp xdut.topn xdut.botp1 xdut.botn1 xdut.cm1 xdut.cm2 voutp voutn xdut.o1p xdut.o1n
+  let distance = abs(v($node) - sampleheld[k])*1000
+  if distance > sampledistance
+    let sampledistance[0] = distance
+  end
+  let k = k + 1
+end
+echo "sample operating point lies $&sampledistance mV from the transient"
+
+* In p1 the top plates are held by the vcmi switch, not by the OTA, and the
+* reset state of the OTA is lost when the loop settles in p2. Only the
+* thermal charge kT(C1 + C2 + Cp) that each top plate holds when p1a falls
+* reaches the output.
+* The capacitances are read electrically, so the read survives extraction.
+* Opposite 1 MHz currents into the two top plates leave vcmi and the OTA tail
+* at AC ground, so each plate sees its vcmi switch as a conductance and the
+* imaginary part of its admittance is the whole top-plate capacitance. The
+* part of that current that leaves through the input source is the sampling
+* capacitance C1 + C2.
+alter @vdiff[acmag] = 0
+alter @itopp[acmag] = 1
+alter @itopn[acmag] = 1
+alter @itopn[acphase] = 180
+ac lin 1 1meg 1meg
+let capacitance[0] = imag(1/v(xdut.topp))/(2*pi*1e6)
+let capacitance[1] = imag(-1/v(xdut.topn))/(2*pi*1e6)
+let capacitance[2] = imag(((v(vinp) - v(vinps))/100)/v(xdut.topp))/(2*pi*1e6)
+let capacitance[3] = imag(((v(vinn) - v(vinns))/100)/v(xdut.topn))/(2*pi*1e6)
+alter @itopp[acmag] = 0
+alter @itopn[acmag] = 0
+alter @vdiff[acmag] = 1
+
+let kelvin = @rholdtopp[temp] + 273.15
+let sample_var = boltz*kelvin*(capacitance[0] + capacitance[1])/((capacitance[2] + capacitance[3])/2)^2
+let sample_uvrms[0] = sqrt(sample_var)*1e6
+let cs_ff = (capacitance[2] + capacitance[3])/2*1e15
+let cp_ff = (capacitance[0] + capacitance[1])/2*1e15 - cs_ff
+echo "sampling capacitance $&cs_ff fF and top-plate parasitic $&cp_ff fF per side at $&kelvin K"
+
+* ---------------------------------------------------------------------------
 * Amplify phase, clock low
 * ---------------------------------------------------------------------------
 
@@ -143,11 +203,8 @@ end
 let low = -supply
 alter vclklevel dc = $&low
 op
-let c1 = @c.xdut.xcap.xc1p.c1[capacitance]
-let c2 = @c.xdut.xcap.xc2p.c1[capacitance]
-let cp = @n.xdut.xota.xm1n.nsg13_lv_pmos[cgg] + @c.xdut.xcap.cwtp[capacitance]
-let cp = cp + @n.xdut.xtopp.xmn.nsg13_lv_nmos[cdd] + @n.xdut.xtopp.xmp.nsg13_lv_pmos[cdd]
-let beta = c2/(c1 + c2 + cp)
+* C2 is one of the two equal units of the sampling capacitance
+let beta = (capacitance[2]/2)/capacitance[0]
 alter vfeedback dc = $&beta
 echo "capacitive feedback factor $&beta"
 
@@ -199,47 +256,6 @@ echo "hold paths carry up to $&leakage nA of leakage"
 * counts, referred to the input through the gain of 2.
 noise v(voutp,voutn) vdiff dec 20 10 10g
 let amplify_uvrms[0] = onoise_total/2*1e6
-
-* ---------------------------------------------------------------------------
-* Sample phase, clock high
-* ---------------------------------------------------------------------------
-
-alter vclklevel dc = 0
-let k = 0
-foreach source vleveltopp vleveltopn vlevelbotp1 vlevelbotn1 vlevelcm1 vlevelcm2 vtargetvoutp vtargetvoutn vtargeto1p vtargeto1n
-  let value = sampleheld[k]
-  alter $source dc = $&value
-  let k = k + 1
-end
-op
-
-let k = 0
-foreach node xdut.topp xdut.topn xdut.botp1 xdut.botn1 xdut.cm1 xdut.cm2 voutp voutn xdut.o1p xdut.o1n
-  let distance = abs(v($node) - sampleheld[k])*1000
-  if distance > sampledistance
-    let sampledistance[0] = distance
-  end
-  let k = k + 1
-end
-echo "sample operating point lies $&sampledistance mV from the transient"
-
-* In p1 the top plates are held by the vcmi switch, not by the OTA, and the
-* reset state of the OTA is lost when the loop settles in p2. Only the
-* thermal charge kT(C1 + C2 + Cp) that each top plate holds when p1a falls
-* reaches the output. Cp is the OTA gate, the top-plate switch and the wire.
-let cs_p = @c.xdut.xcap.xc1p.c1[capacitance] + @c.xdut.xcap.xc2p.c1[capacitance]
-let cs_n = @c.xdut.xcap.xc1n.c1[capacitance] + @c.xdut.xcap.xc2n.c1[capacitance]
-let gate_p = @n.xdut.xota.xm1n.nsg13_lv_pmos[cgg]
-let gate_n = @n.xdut.xota.xm1p.nsg13_lv_pmos[cgg]
-let switch_p = @n.xdut.xtopp.xmn.nsg13_lv_nmos[cdd] + @n.xdut.xtopp.xmp.nsg13_lv_pmos[cdd]
-let switch_n = @n.xdut.xtopn.xmn.nsg13_lv_nmos[cdd] + @n.xdut.xtopn.xmp.nsg13_lv_pmos[cdd]
-let cp_p = gate_p + switch_p + @c.xdut.xcap.cwtp[capacitance]
-let cp_n = gate_n + switch_n + @c.xdut.xcap.cwtn[capacitance]
-let kelvin = @rholdtopp[temp] + 273.15
-let sample_var = boltz*kelvin*(cs_p + cp_p + cs_n + cp_n)/((cs_p + cs_n)/2)^2
-let sample_uvrms = sqrt(sample_var)*1e6
-let cp_ff = (cp_p + cp_n)/2*1e15
-echo "top-plate parasitic $&cp_ff fF per side at $&kelvin K"
 
 * ---------------------------------------------------------------------------
 * Figures

@@ -5,7 +5,6 @@ moorgainstage settling testbench at 10 MS/s
 
 .param period   = 100n
 .param code     = 32
-.param allcodes = 0
 
 .include benches/common/settle.spice
 .end

@@ -2,8 +2,9 @@
 * caparray.spice  sampling and feedback capacitor array
 * ---------------------------------------------------------------------------
 
-* C1 and C2 of both sides, top plates (PLUS, Metal3) to the OTA inputs.
-* The dummy ring is drawn around the four units and tied to vss.
+* C1 and C2 of both sides. The first pin of each unit is its top plate
+* (TopMetal1 over the MIM), which faces the OTA input. The dummy ring is drawn
+* around the four units and tied to vss.
 
 .subckt caparray topp topn botp1 botp2 botn1 botn2 vss
 
@@ -26,13 +27,5 @@ XD09  vss   vss    cap_cmim w=25.77u l=25.77u
 XD10  vss   vss    cap_cmim w=25.77u l=25.77u
 XD11  vss   vss    cap_cmim w=25.77u l=25.77u
 XD12  vss   vss    cap_cmim w=25.77u l=25.77u
-
-* estimated wire loads, removed once the array is drawn
-CWTP  topp   vss  20f      $ estimated wire load, top plate to OTA input
-CWTN  topn   vss  20f      $ estimated wire load
-CWB1P botp1  vss  15f      $ estimated wire load, bottom plate to switches
-CWB2P botp2  vss  15f      $ estimated wire load
-CWB1N botn1  vss  15f      $ estimated wire load
-CWB2N botn2  vss  15f      $ estimated wire load
 
 .ends caparray

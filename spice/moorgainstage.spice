@@ -36,6 +36,14 @@ XRO    voutp voutn p1 p1b vdd vss tgate wn=64u wp=80u     $ 2 kOhm at ss_cold, a
 
 * core
 XCAP   topp topn botp1 botp2 botn1 botn2 vss                caparray
+
+* estimated wire loads between the blocks
+CWTP   topp   vss  20f      $ estimate, array top plate to OTA input
+CWTN   topn   vss  20f      $ estimate
+CWB1P  botp1  vss  15f      $ estimate, bottom plate to its switches
+CWB2P  botp2  vss  15f      $ estimate
+CWB1N  botn1  vss  15f      $ estimate
+CWB2N  botn2  vss  15f      $ estimate
 XOTA   vdd vss topn topp voutp voutn o1p o1n foldp foldn cm1 cm2
 +      btail ibias bncas bpcas                              ota
 XCMO   vdd vss voutp voutn cm2 vocm vnom2 p1 p1b p2 p2b     cmfb

@@ -26,10 +26,11 @@ XMCPP  o1p   bpcas srcp vdd sg13_lv_pmos w=48u l=0.5u ng=12
 XMCPN  o1n   bpcas srcn vdd sg13_lv_pmos w=48u l=0.5u ng=12
 
 * --- second stage ---------------------------------------------------------------
-* About 150 uA. The dense, short device lifts the first-stage common mode, which
-* keeps both folding-branch NMOS saturated at 125 C.
-XM2P   outp  o1p vss vss sg13_lv_nmos w=10u l=0.25u ng=10
-XM2N   outn  o1n vss vss sg13_lv_nmos w=10u l=0.25u ng=10
+* About 150 uA. The dense device lifts the first-stage common mode, which keeps
+* both folding-branch NMOS saturated at 125 C. 0.7 um rather than 0.25 um for
+* the chord gain at ss_hot.
+XM2P   outp  o1p vss vss sg13_lv_nmos w=14u l=0.7u ng=14
+XM2N   outn  o1n vss vss sg13_lv_nmos w=14u l=0.7u ng=14
 XMLP   outp  cm2 vdd vdd sg13_lv_pmos w=120u l=0.5u ng=30
 XMLN   outn  cm2 vdd vdd sg13_lv_pmos w=120u l=0.5u ng=30
 
@@ -38,7 +39,11 @@ XMLN   outn  cm2 vdd vdd sg13_lv_pmos w=120u l=0.5u ng=30
 * zero is placed below the output pole rather than at infinity.
 XRZP   o1p  zp  vss rppd w=1u l=9u b=0       $ about 2.4 kOhm, left-half-plane zero
 XRZN   o1n  zn  vss rppd w=1u l=9u b=0
-XCCP   zp   outp cap_cmim w=32u l=32u        $ about 1.5 pF, 62 degrees or more with the real loads
-XCCN   zn   outn cap_cmim w=32u l=32u
+* Each 1.54 pF is two 22.6 um units, because the kit's generator draws at most
+* 30 um a side. Same area and nearly the same edge as one 32 um square.
+XCCP1  zp   outp cap_cmim w=22.6u l=22.6u    $ 62 degrees or more with the real loads
+XCCP2  zp   outp cap_cmim w=22.6u l=22.6u
+XCCN1  zn   outn cap_cmim w=22.6u l=22.6u
+XCCN2  zn   outn cap_cmim w=22.6u l=22.6u
 
 .ends ota

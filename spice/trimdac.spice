@@ -19,8 +19,9 @@ XMTAIL    source    ibt       vdd       vdd  sg13_lv_pmos w={8u*itail/(scale*10u
 XMREF     high      ibt       vdd       vdd  sg13_lv_pmos w=1.6u l=2u ng=1
 
 * The replica step is 2 uA across XRSTEP. It is an I x R voltage on purpose, so
-* the step does not follow the supply as a divider tap would.
-XRSTEP    high      low       vss  rppd w=1u l=56u b=0
+* the step does not follow the supply as a divider tap would. 51 um sets the
+* step to 0.4 mV at the macro input.
+XRSTEP    high      low       vss  rppd w=1u l=51u b=0
 * common level about 0.2 V, which leaves the tail 0.2 V at 1.08 V
 XRBASE1   low       base1     vss  rppd w=1u l=56u b=0
 XRBASE2   base1     base2     vss  rppd w=1u l=56u b=0
@@ -33,9 +34,11 @@ XRBASE6   base5     vss       vss  rppd w=1u l=56u b=0
 * Input pair replica
 * ---------------------------------------------------------------------------
 
-* same L and current density as the input pair, bulk on its own source
-XMREPA    drain_a   high      source    source  sg13_lv_pmos w={wpair/scale} l={lpair} ng=1
-XMREPB    drain_b   low       source    source  sg13_lv_pmos w={wpair/scale} l={lpair} ng=1
+* Same L, current density and bulk as the input pair. With the bulk on its own
+* source the replica sat 0.3 V lower, its drains left it under 0.1 V of Vsd at
+* 125 C, and the step fell 13 % there.
+XMREPA    drain_a   high      source    vdd     sg13_lv_pmos w={wpair/scale} l={lpair} ng=1
+XMREPB    drain_b   low       source    vdd     sg13_lv_pmos w={wpair/scale} l={lpair} ng=1
 
 * The mirror takes I(a) out of drain_b, so the diode on drain_b carries
 * I(b) - I(a) = gm x step. That diode is sized near the current density of

@@ -2,11 +2,10 @@
 * settle.spice  full-scale steps with a normal and a long amplify phase
 * ---------------------------------------------------------------------------
 
-* The deck that includes it sets period, code and allcodes (1 for the trim
-* codes 0, 24, 32, 40 and 63, 0 for code 32 alone).
+* The deck that includes it sets period and the trim code.
 
 .csparam period = {period}
-.csparam allcodes = {allcodes}
+.csparam code   = {code}
 
 .include spice/moorgainstage.spice
 .include benches/common/fixture.spice
@@ -27,14 +26,6 @@ Vdiff  vdiff  0      pulse(-0.25 0.25 {3*period/4} 1n 1n {period-1n} {2*period})
 .save v(voutp) v(voutn) v(xdut.o1p) v(xdut.o1n) v(vdd)
 
 .control
-let worst = 0
-let codes = vector(5)
-let codes[0] = 32
-let codes[1] = 0
-let codes[2] = 24
-let codes[3] = 40
-let codes[4] = 63
-let count = 1 + 4*allcodes
 let tstop = 36*period + 2n
 let tpos = 32*period
 let tposlong = 33*period
@@ -43,53 +34,42 @@ let tneglong = 36*period
 let tposstart = 31.5*period
 let tnegstart = 34.5*period
 let tp1end = 34.5*period - 1p
-let index = 0
-while index < count
-  let code = codes[index]
-  alterparam code = $&code
-  reset
-  destroy all
-  tran 1n $&tstop
-  let vod = v(voutp) - v(voutn)
-  let vfirst = v(xdut.o1p) - v(xdut.o1n)
+tran 1n $&tstop
+let vod = v(voutp) - v(voutn)
+let vfirst = v(xdut.o1p) - v(xdut.o1n)
 
-  * normal and long amplify phases, positive then negative step
-  meas tran vpos find vod at=$&tpos
-  meas tran vposlong find vod at=$&tposlong
-  meas tran vneg find vod at=$&tneg
-  meas tran vneglong find vod at=$&tneglong
-  let errpos = abs(vpos - vposlong)*100
-  let errneg = abs(vneg - vneglong)*100
-  let err = max(errpos, errneg)
-  if err > worst
-    let worst = err
-  end
-  echo "code $&code error_pct_pos $&errpos error_pct_neg $&errneg"
+* normal and long amplify phases, positive then negative step
+meas tran vpos find vod at=$&tpos
+meas tran vposlong find vod at=$&tposlong
+meas tran vneg find vod at=$&tneg
+meas tran vneglong find vod at=$&tneglong
+let errpos = abs(vpos - vposlong)*100
+let errneg = abs(vneg - vneglong)*100
+let error_pct = max(errpos, errneg)
+echo "code $&code error_pct_pos $&errpos error_pct_neg $&errneg"
 
-  * residue of the reset at the end of p1, negative sample
-  meas tran first find vfirst at=$&tp1end
-  meas tran output find vod at=$&tp1end
-  let first_mv = first*1000
-  let output_mv = output*1000
-  echo "code $&code end_of_p1 first_stage_mv $&first_mv output_mv $&output_mv"
+* residue of the reset at the end of p1, negative sample
+meas tran first find vfirst at=$&tp1end
+meas tran output find vod at=$&tp1end
+let first_mv = first*1000
+let output_mv = output*1000
+echo "code $&code end_of_p1 first_stage_mv $&first_mv output_mv $&output_mv"
 
-  * output common mode at each measured sample
-  meas tran cmpos find v(voutp) at=$&tpos
-  meas tran cmposn find v(voutn) at=$&tpos
-  let cm_mv = ((cmpos + cmposn)/2 - v(vdd)[0]/2)*1000
-  echo "code $&code output common mode $&cm_mv mV from vdd/2"
+* output common mode at each measured sample
+meas tran cmpos find v(voutp) at=$&tpos
+meas tran cmposn find v(voutn) at=$&tpos
+let cm_mv = ((cmpos + cmposn)/2 - v(vdd)[0]/2)*1000
+echo "code $&code output common mode $&cm_mv mV from vdd/2"
 
-  * slopes of the positive and negative steps, 20 to 80 percent
-  let lowpos = 0.2*vpos
-  let highpos = 0.8*vpos
-  let lowneg = 0.2*vneg
-  let highneg = 0.8*vneg
-  meas tran dtpos trig vod val=$&lowpos rise=1 td=$&tposstart targ vod val=$&highpos rise=1 td=$&tposstart
-  meas tran dtneg trig vod val=$&lowneg fall=1 td=$&tnegstart targ vod val=$&highneg fall=1 td=$&tnegstart
-  let slope_pos = 0.6*vpos/dtpos/1e6
-  let slope_neg = 0.6*vneg/dtneg/1e6
-  echo "code $&code slope_pos_v_per_us $&slope_pos slope_neg_v_per_us $&slope_neg"
-  let index = index + 1
-end
-echo "error_pct = $&worst"
+* slopes of the positive and negative steps, 20 to 80 percent
+let lowpos = 0.2*vpos
+let highpos = 0.8*vpos
+let lowneg = 0.2*vneg
+let highneg = 0.8*vneg
+meas tran dtpos trig vod val=$&lowpos rise=1 td=$&tposstart targ vod val=$&highpos rise=1 td=$&tposstart
+meas tran dtneg trig vod val=$&lowneg fall=1 td=$&tnegstart targ vod val=$&highneg fall=1 td=$&tnegstart
+let slope_pos = 0.6*vpos/dtpos/1e6
+let slope_neg = 0.6*vneg/dtneg/1e6
+echo "code $&code slope_pos_v_per_us $&slope_pos slope_neg_v_per_us $&slope_neg"
+echo "error_pct = $&error_pct"
 .endc
