@@ -16,7 +16,7 @@ DIE     ?= mc01
 CONFIGS := $(wildcard signoff/*.toml)
 RUNS    := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: sim trim check test gds signoff pending layout model
+.PHONY: sim trim check test gds signoff pending layout model crossings
 
 sim:
 	$(PYTHON) -m moorgainstage.simcli --corner '$(CORNER)' --temp '$(TEMP)'
@@ -24,7 +24,7 @@ sim:
 trim:
 	$(PYTHON) -m moorgainstage.trimrun --die '$(DIE)' --out build/trim/$(DIE).txt
 
-check: test gds signoff pending
+check: test gds build/merged/ota.spice signoff pending
 
 test:
 	$(PYTHON) -m pytest -q tests
@@ -51,10 +51,20 @@ build/layout/%.gds: layout/%.tcl
 	if [ -f layout/$*_fix.py ]; then $(PYTHON_EXE) layout/$*_fix.py $@; fi
 	@test -s $@
 
-layout: gds
+# The macro is signed off on the extracted OTA with its fingers merged back
+# into one device each, which simulates at about the schematic's speed.
+build/merged/%.spice: build/layout/%.gds
+	signoff extract signoff/$*.toml $*
+	$(PYTHON) -m moorgainstage.fingers build/extracted/$*.spice $@
+
+layout: gds build/merged/ota.spice
 	@mkdir -p build; status=0; for block in $(DRAWN); do \
 	  signoff run signoff/$$block.toml | tee build/signoff-$$block.log || status=1; \
 	done; exit $$status
+
+# short benches at the crossings of the ranges, outside CI
+crossings: gds build/merged/ota.spice
+	$(PYTHON) -m moorgainstage.crossings --record doc/crossings.rst
 
 model:
 	@echo "make model: the error-and-noise model is not built yet" >&2; exit 1

@@ -54,6 +54,14 @@ CWB2P  botp2  vss  15f
 CWB1N  botn1  vss  15f
 CWB2N  botn2  vss  15f
 
+CWP1A  p1a    vss  30f
+CWP1   p1     vss  60f
+CWP1B  p1b    vss  60f
+CWP2   p2     vss  50f
+CWP2B  p2b    vss  50f
+CWOP   voutp  vss  20f
+CWON   voutn  vss  20f
+
 XOTA   vdd vss topn topp otap otan o1p o1n foldp foldn cm1 cm2
 +      btail ibias bncas bpcas                              ota
 XCMO   vdd vss voutp voutn ctrl2 vocm vnom2 p1 p1b p2 p2b   cmfb

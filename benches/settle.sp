@@ -4,6 +4,7 @@ moorgainstage settling testbench at 5 MS/s
 * ---------------------------------------------------------------------------
 
 .param period   = 200n
+.param warm     = 19
 .param code     = 32
 
 .include benches/common/settle.spice

@@ -4,6 +4,7 @@ moorgainstage settling testbench at 10 MS/s
 * ---------------------------------------------------------------------------
 
 .param period   = 100n
+.param warm     = 19
 .param code     = 32
 
 .include benches/common/settle.spice

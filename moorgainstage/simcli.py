@@ -14,6 +14,16 @@ CONFIG = "signoff/moorgainstage.toml"
 LIMITS = ROOT / "signoff" / "moorgainstage.limits.toml"
 TEMP_RANGE = (-40.0, 125.0)
 
+# ramp figures that make sim reports
+REPORTED = [
+    ("error_mv",  "ramp error from the fitted line", "mV"),
+    ("gain",      "gain",                            ""),
+    ("offset_mv", "output offset",                   "mV"),
+    ("power_mw",  "supply power",                    "mW"),
+    ("lead_ns",   "top-plate switch lead",           "ns"),
+    ("hold_ns",   "output hold after the clk edge",  "ns"),
+]
+
 
 def pick_corner(process, temp):
     corners = tomllib.loads(LIMITS.read_text())["corner"]
@@ -39,10 +49,29 @@ def read_figures(output):
             figures += [item.strip() for item in match.group(1).split(",")]
     if not figures:
         raise ValueError("the ramp gave no figures")
+    values = {}
     for figure in figures:
-        if not re.fullmatch(r"\w+=\S+", figure):
+        match = re.fullmatch(r"(\w+)=(\S+)", figure)
+        if not match:
             raise ValueError(f"unreadable figure '{figure}'")
-    return kind, figures
+        values[match.group(1)] = match.group(2)
+    missing = [name for name, _, _ in REPORTED if name not in values]
+    if missing:
+        raise ValueError(f"the ramp did not print {', '.join(missing)}")
+    for name, _, _ in REPORTED:
+        try:
+            float(values[name])
+        except ValueError:
+            raise ValueError(f"unreadable figure '{name}={values[name]}'") from None
+    return kind, values
+
+
+def netlists(config=ROOT / CONFIG):
+    """Blocks simulated from their extracted layout and from their schematic."""
+    cells = tomllib.loads(Path(config).read_text())["cell"]
+    drawn = [c["name"] for c in cells if c.get("layout")]
+    schematic = [c["name"] for c in cells if not c.get("layout")]
+    return drawn, schematic
 
 
 def main(argv=None):
@@ -78,8 +107,11 @@ def main(argv=None):
         sys.stdout.write(output)
         print(f"sim: signoff sim exited with {run.returncode}", file=sys.stderr)
         return 1
-    for figure in figures:
-        print(f"  {figure:40s} ({kind})")
+    drawn, schematic = netlists()
+    print(f"extracted: {', '.join(drawn) or 'none'}; schematic: {', '.join(schematic) or 'none'}")
+    for name, label, unit in REPORTED:
+        value = f"{float(figures[name]):.4g} {unit}".rstrip()
+        print(f"  {label:34s} {value:14s} ({kind})")
     return 0
 
 

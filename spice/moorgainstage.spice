@@ -44,6 +44,16 @@ CWB1P  botp1  vss  15f      $ estimate, bottom plate to its switches
 CWB2P  botp2  vss  15f      $ estimate
 CWB1N  botn1  vss  15f      $ estimate
 CWB2N  botn2  vss  15f      $ estimate
+
+* estimated clock and output wires across the core
+CWP1A  p1a    vss  30f      $ estimate, to the two top-plate switches
+CWP1   p1     vss  60f      $ estimate, to the thirteen NMOS gates of p1
+CWP1B  p1b    vss  60f      $ estimate, to the thirteen PMOS gates of p1
+CWP2   p2     vss  50f      $ estimate, to the amplify gates and the CMFB cells
+CWP2B  p2b    vss  50f      $ estimate
+CWOP   voutp  vss  20f      $ estimate, output to the pin
+CWON   voutn  vss  20f      $ estimate
+
 XOTA   vdd vss topn topp voutp voutn o1p o1n foldp foldn cm1 cm2
 +      btail ibias bncas bpcas                              ota
 XCMO   vdd vss voutp voutn cm2 vocm vnom2 p1 p1b p2 p2b     cmfb

@@ -37,8 +37,8 @@ XMLN   outn  cm2 vdd vdd sg13_lv_pmos w=120u l=0.5u ng=30
 * --- Miller compensation ----------------------------------------------------------
 * The amplify-phase gates and the CMFB capacitors load the outputs, so the
 * zero is placed below the output pole rather than at infinity.
-XRZP   o1p  zp  vss rppd w=1u l=9u b=0       $ about 2.4 kOhm, left-half-plane zero
-XRZN   o1n  zn  vss rppd w=1u l=9u b=0
+XRZP   o1p  zp  vss rppd w=1u l=10u b=0      $ about 2.7 kOhm, left-half-plane zero
+XRZN   o1n  zn  vss rppd w=1u l=10u b=0
 * Each 1.54 pF is two 22.6 um units, because the kit's generator draws at most
 * 30 um a side. Same area and nearly the same edge as one 32 um square.
 XCCP1  zp   outp cap_cmim w=22.6u l=22.6u    $ 62 degrees or more with the real loads

@@ -27,8 +27,23 @@ def test_unknown_process_fails():
 def test_figures_of_a_recorded_run():
     kind, figures = simcli.read_figures(CASE.read_text())
     assert kind == "schematic"
-    assert "error_mv=0.5056" in figures
-    assert "lead_ns=1.14" in figures
+    assert figures["error_mv"] == "0.5056"
+    assert figures["lead_ns"] == "1.14"
+    assert figures["hold_ns"] == "3.06"
+
+
+def test_a_missing_reported_figure_fails():
+    text = CASE.read_text().replace("power_mw=0.68768, ", "")
+    with pytest.raises(ValueError, match="power_mw"):
+        simcli.read_figures(text)
+
+
+def test_drawn_and_schematic_blocks_of_a_configuration(tmp_path):
+    config = tmp_path / "macro.toml"
+    config.write_text('[[cell]]\nname = "ota"\nlayout = "build/ota.gds"\n'
+                      '[[cell]]\nname = "bias"\n'
+                      '[[cell]]\nname = "cmfb"\nlayout = ""\n')
+    assert simcli.netlists(config) == (["ota"], ["bias", "cmfb"])
 
 
 def test_extracted_run_is_marked_so():

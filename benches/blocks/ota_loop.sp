@@ -3,11 +3,20 @@ ota differential loop gain
 * ota_loop.sp  OTA amplify-phase differential loop gain
 * -----------------------------------------------------------------------------
 
+* Only the ota cell is supplied, so the bias and switch cells are included here
+.include spice/bias.spice
+.include spice/tgate.spice
+
 * --- supply and references --------------------------------------------------------
 Vdd    vdd   0 {vdd}
 Vss    vss   0 0
 Vocm   vocm  0 {vdd/2}
 Vcmi   vcmi  0 {vdd/4}
+Vp1    p1    0 0
+Vp1b   p1b   0 {vdd}
+Vp1a   p1a   0 0
+Vp2    p2    0 {vdd}
+Vp2b   p2b   0 0
 Ibias  vdd   ibias_src 10u
 Rib    vdd   ibias_src 10meg
 Rbias  ibias_src ibias 100
@@ -34,13 +43,33 @@ Iinjp  0  lp   dc 0 ac 0
 Iinjn  0  ln   dc 0 ac 0
 
 * --- amplify-phase network -------------------------------------------------------------
-XC2P   inn lp  cap_cmim w=25.8u l=25.8u
-XC2N   inp ln  cap_cmim w=25.8u l=25.8u
-XC1P   inn c1b cap_cmim w=25.8u l=25.8u
-XC1N   inp c1b cap_cmim w=25.8u l=25.8u
-Rc1b   c1b vcmi 100
+* Flip-around capacitors through the amplify gates, as in the macro
+XC2P   inn c2p cap_cmim w=25.8u l=25.8u
+XC2N   inp c2n cap_cmim w=25.8u l=25.8u
+XC1P   inn c1p cap_cmim w=25.8u l=25.8u
+XC1N   inp c1n cap_cmim w=25.8u l=25.8u
+XA1    c1p c1n p2 p2b vdd vss tgate wn=250u wp=250u
+XA2P   c2p lp  p2 p2b vdd vss tgate wn=250u wp=250u
+XA2N   c2n ln  p2 p2b vdd vss tgate wn=250u wp=250u
 XCLP   lp  vss cap_cmim w=25.8u l=25.8u
 XCLN   ln  vss cap_cmim w=25.8u l=25.8u
+
+* In the switched circuit the C1 bottom plates keep the sampled input common mode,
+* so each is held at vocm through 1 GOhm here.
+Rc1p   c1p vocm 1g
+Rc1n   c1n vocm 1g
+
+* --- sense capacitors of both CMFB cells --------------------------------------------------
+XCSOP  cm2 lp  cap_cmim w=11.5u l=11.5u
+XCSON  cm2 ln  cap_cmim w=11.5u l=11.5u
+XCS1P  cm1 o1p cap_cmim w=11.5u l=11.5u
+XCS1N  cm1 o1n cap_cmim w=11.5u l=11.5u
+
+* --- gates held off in the amplify phase -------------------------------------------------
+XR1    o1p o1n  p1  p1b vdd vss tgate wn=16u wp=32u
+XRO    lp  ln   p1  p1b vdd vss tgate wn=64u wp=80u
+XTOPP  inn vcmi p1a vdd vdd vss tgate wn=4u wp=0.15u
+XTOPN  inp vcmi p1a vdd vdd vss tgate wn=4u wp=0.15u
 
 * The top plates are held near vcmi through 1 GOhm from a bench-side DC servo, which
 * stands in for the charge that holds them in the switched circuit.

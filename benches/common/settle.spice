@@ -2,22 +2,26 @@
 * settle.spice  full-scale steps with a normal and a long amplify phase
 * ---------------------------------------------------------------------------
 
-* The deck that includes it sets period and the trim code.
+* The deck that includes it sets period, the trim code and warm, an odd
+* number of warm-up periods.
 
 .csparam period = {period}
 .csparam code   = {code}
+.csparam warm   = {warm}
 
 .include spice/moorgainstage.spice
 .include benches/common/fixture.spice
 
 Vdd    vdd    0      {vdd}
 
-* The clock high of periods 32 and 35 is cancelled, so the amplify phases of
-* periods 31 and 34 run on for a further period.
+* The clock high of periods warm + 1 and warm + 4 is cancelled, so the
+* amplify phases of periods warm and warm + 3 run on for a further period.
 Vclk   clkp   0      pulse({vdd} 0 {period/2} 100p 100p {period/2-100p} {period})
 Vlong  clks   clkp   pwl(0 0
-+ {32*period} 0  {32*period+100p} {-vdd}  {32.5*period} {-vdd}  {32.5*period+100p} 0
-+ {35*period} 0  {35*period+100p} {-vdd}  {35.5*period} {-vdd}  {35.5*period+100p} 0)
++ {(warm+1)*period} 0  {(warm+1)*period+100p} {-vdd}
++ {(warm+1.5)*period} {-vdd}  {(warm+1.5)*period+100p} 0
++ {(warm+4)*period} 0  {(warm+4)*period+100p} {-vdd}
++ {(warm+4.5)*period} {-vdd}  {(warm+4.5)*period+100p} 0)
 
 * full-scale input, sign alternating every period, odd periods positive
 Vdiff  vdiff  0      pulse(-0.25 0.25 {3*period/4} 1n 1n {period-1n} {2*period})
@@ -26,14 +30,14 @@ Vdiff  vdiff  0      pulse(-0.25 0.25 {3*period/4} 1n 1n {period-1n} {2*period})
 .save v(voutp) v(voutn) v(xdut.o1p) v(xdut.o1n) v(vdd)
 
 .control
-let tstop = 36*period + 2n
-let tpos = 32*period
-let tposlong = 33*period
-let tneg = 35*period
-let tneglong = 36*period
-let tposstart = 31.5*period
-let tnegstart = 34.5*period
-let tp1end = 34.5*period - 1p
+let tstop = (warm + 5)*period + 2n
+let tpos = (warm + 1)*period
+let tposlong = (warm + 2)*period
+let tneg = (warm + 4)*period
+let tneglong = (warm + 5)*period
+let tposstart = (warm + 0.5)*period
+let tnegstart = (warm + 3.5)*period
+let tp1end = (warm + 3.5)*period - 1p
 tran 1n $&tstop
 let vod = v(voutp) - v(voutn)
 let vfirst = v(xdut.o1p) - v(xdut.o1n)
