@@ -8,7 +8,7 @@ moorgainstage failures
 
 Each failure met while the macro was brought up is kept here with its cause
 and the fix that was applied. Every figure here comes from a simulation of the
-schematic netlist, and a run named ``sim BENCH CORNER`` is ``signoff sim
+schematic netlist unless a note names the extracted one, and a run named ``sim BENCH CORNER`` is ``signoff sim
 signoff/moorgainstage.toml BENCH --corner CORNER``.
 
 1 Circuit
@@ -68,6 +68,55 @@ Miller capacitors were raised from 28 to 32 um squares. The loop then reads 72
 to 79 degrees at 42 to 85 MHz over the four corners. Tripling the resistor
 instead gave 44 degrees at ss_cold, where the zero lifted the crossover to
 128 MHz.
+
+1.7 Chord gain at ss_hot
+------------------------
+
+The second-stage NMOS of the OTA was a 0.25 um device at 150 uA, and at
+ss_hot its output conductance left the chord gain at 68.9 dB against the
+70 dB of rows chord_gain_pos and chord_gain_neg. The device was lengthened to
+0.7 um (14 um in 14 fingers), which gives 70.6 dB at ss_hot, 72.8 dB at
+ff_hot, 75.9 dB at tt and 77.1 dB at ss_cold (sim ota_dc at each corner).
+
+1.8 Output common mode after the longer second stage
+----------------------------------------------------
+
+The bias replica that sets the second-stage load gates still copied the
+0.25 um device, so the common-mode control of the output sat away from the
+voltage that the loads need, and the gain bench read +6.5 to +19.9 mV of
+output common mode at ss_hot. The replica was redrawn at 0.7 um (XMR 1.12 um
+and XMR2 4.48 um wide) with a wider mirror (XMV2 48 um at 0.5 um). The control
+offset is then within 5 mV at every corner in the OTA block bench, and the
+output common mode reads 10.2 mV (mean plus 3 sigma of 10 samples, sim gain
+ss_hot).
+
+1.9 Nulling resistor after the second-stage change
+--------------------------------------------------
+
+The longer second stage moved the output pole, and the nulling resistor of
+1.6 was retuned in the loop bench at every corner. Lengths of 9, 10, 11 and
+13 um were tried. At 13 um the margin fell to 48.5 degrees at ss_cold, and at
+9 um to 59.0 degrees at ff_hot. At 10 um (about 2.7 kOhm) the loop reads 69.7
+degrees at tt, 64.5 at ss_cold, 67.1 at ss_hot and 61.5 at ff_hot.
+
+1.10 Trim replica in triode at 125 C
+------------------------------------
+
+The gm replica of 1.4 had its bulk on its own source, while the input pair of
+the OTA has its bulk at vdd. The replica then sat at a lower threshold, its
+source-to-drain voltage fell below 0.1 V at 125 C, and it left saturation, so
+the trim step fell by about 13 % at 125 C in a one-corner trim bench. The
+replica bulk was moved to vdd, which puts it at the pair's threshold, and the
+step resistor was lengthened to 51 um to keep the step at 0.4 mV. The step now
+moves by 3.0 to 3.7 % over temperature (sim trim tt, 2 samples).
+
+1.11 Miller capacitors larger than the generator
+------------------------------------------------
+
+The Miller capacitors were 32 um squares, and the kit's cap_cmim generator
+draws at most 30 um on a side. Each is now two units of 22.6 um in parallel,
+which the generator draws, and the loop and settle benches were run again at
+every corner before the OTA was drawn.
 
 2 Testbenches
 =============
@@ -149,3 +198,52 @@ before it sources the deck.
 the output line then reads ``ramp ss_hot temp=125.0:`` and the reader expected
 one word before the colon. The reader now takes anything up to the colon and
 fails on a figure it cannot read, with a test on a recorded run.
+
+2.10 Capacitances read by instance name
+---------------------------------------
+
+The noise bench took C1, C2 and the top-plate parasitic from instance names
+and wire-load elements, which extraction removes or renames. It now reads them
+electrically in the sample configuration of the same run, from 1 MHz AC
+currents into the two top plates. The first version drove both plates with
+the same current, which flowed through the top-plate switches into the 30 pF
+decoupling of vcmi and read that capacitor instead. The currents are now
+opposite, so no net current reaches vcmi.
+
+2.11 Extracted fingers
+----------------------
+
+Magic's netlist of the drawn OTA has 338 transistor fingers in place of 16
+devices, and one ramp of the whole macro at tt took 472 s of CPU against 188 s
+on the schematic. The macro is now signed off on the project's own extracted
+netlist, in which the parallel fingers of each device are merged into one
+instance with their finger count and summed junction areas and every
+extracted capacitor is kept (``moorgainstage.fingers``). The same ramp took
+154 s. All three times were taken on a loaded machine.
+
+3 Layout
+========
+
+3.1 Resistor length not compared
+--------------------------------
+
+A first cut of the OTA drew the nulling resistors at 9 um against 10 um in the
+schematic, and LVS matched, because the kit's flow does not compare resistor
+bodies. The difference was seen in the extracted netlist. The layout script
+now draws both from one variable (rlength) set to the schematic's 10 um, and the
+extracted OTA is simulated in the loop bench at every corner.
+
+3.2 Gate strip of the generator
+-------------------------------
+
+With its gates joined on Metal2 the kit's MOS generator places the gate strip
+0.15 um from the drain strips, which fails the Metal2 spacing rule once the
+drains carry Metal2. Gates are joined on Metal1, and Via1 and Metal2 cover only
+the lower 40 % of each source and drain strip.
+
+3.3 Resistor marker
+-------------------
+
+Magic writes rppd bodies without the EXTBlock layer, and the kit's DRC deck
+then refuses them. A short fix script (layout/ota_fix.py) adds the layer to
+the written GDS of the OTA, the one drawn block with resistors.

@@ -73,8 +73,9 @@ save resistor
 load miller
 box 0 0 0 0
 set parameters [sg13g2::cap_cmim_defaults]
-dict set parameters w       22.6
-dict set parameters l       22.6
+set millerside 24.2
+dict set parameters w       $millerside
+dict set parameters l       $millerside
 dict set parameters doports 0
 sg13g2::cap_cmim_draw $parameters
 save miller
@@ -269,18 +270,20 @@ set outer [expr {$edge + $index}]
 
 # Each side is a column of two capacitors under its nulling resistor, outside
 # the trunks. The bottom plates reach the output trunk on Metal5, and the top
-# plates reach the resistor on TopMetal1. The generator's capacitor is 23.8 um
-# square on Metal5, and the resistor's pads sit 1.06 um in from its left edge,
-# 0.75 um above its foot and 1.23 um above its length.
+# plates reach the resistor on TopMetal1. The generator's capacitor is 1.2 um
+# larger than its plate on Metal5, and the resistor's pads sit 1.06 um in from
+# its left edge, 0.75 um above its foot and 1.23 um above its length.
 proc miller {side sign o1 out} {
-    global outer lines trunkx extra rlength
-    set x0 [expr {$sign > 0 ? $outer + 3.0 : -$outer - 3.0 - 23.8}]
+    global outer lines trunkx extra rlength millerside
+    set foot [expr {$millerside + 1.2}]
+    set upper [expr {$foot + 2.0}]
+    set x0 [expr {$sign > 0 ? $outer + 3.0 : -$outer - 3.0 - $foot}]
     place miller $x0 0 {}
-    place miller $x0 25.8 {}
-    rect metal5 [expr {$x0 + 2}] 23.0 [expr {$x0 + 21.8}] 26.6
+    place miller $x0 $upper {}
+    rect metal5 [expr {$x0 + 2}] [expr {$foot - 0.8}] [expr {$x0 + $foot - 2}] [expr {$upper + 0.8}]
 
-    set xr [expr {$x0 + 11.9 - 1.06}]
-    set yr 54.0
+    set xr [expr {$x0 + $foot/2 - 1.06}]
+    set yr [expr {$upper + $foot + 4.4}]
     place resistor $xr $yr {}
     set px [expr {$xr + 1.06}]
 
@@ -298,13 +301,13 @@ proc miller {side sign o1 out} {
     square via3 $px $py 0.2
     square via4 $px $py 0.2
     square via5 $px $py 0.31
-    rect metal6 [expr {$px - 1.0}] 40.0 [expr {$px + 1.0}] [expr {$py + 1.0}]
-    rect metal6 [expr {$px - 1.0}] 18.0 [expr {$px + 1.0}] 34.0
+    rect metal6 [expr {$px - 1.0}] [expr {$upper + 14.2}] [expr {$px + 1.0}] [expr {$py + 1.0}]
+    rect metal6 [expr {$px - 1.0}] [expr {$foot - 5.8}] [expr {$px + 1.0}] [expr {$upper + 8.2}]
 
     # bottom plates to the output trunk
     set tx $trunkx($side,$out)
-    set ey 12.0
-    rect metal5 [expr {min($x0 + 12, $tx) - 0.3}] [expr {$ey - 1.0}] [expr {max($x0 + 12, $tx) + 0.3}] [expr {$ey + 1.0}]
+    set ey [expr {$foot/2}]
+    rect metal5 [expr {min($x0 + $foot/2, $tx) - 0.3}] [expr {$ey - 1.0}] [expr {max($x0 + $foot/2, $tx) + 0.3}] [expr {$ey + 1.0}]
     square via4 $tx $ey 0.2
     lappend extra($side,$out) $ey
 }

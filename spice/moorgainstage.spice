@@ -11,7 +11,7 @@
 * clock, references and bias
 XCLK   vdd vss clk p1a p1 p1b p2 p2b                        clkgen
 XREF   vdd vss vocm vcmi                                    refgen
-XBIAS  vdd vss ibias ibt btail bncas bpcas vrep vnom1 vnom2 bias
+XBIAS  vdd vss ibias ibt btail bncas bpcas vrep vnom1 vnom2 vcmi foldr bias
 
 * bottom plates to the inputs in p1, 2 kOhm at ss_cold
 XS1P   vinp  botp1 p1 p1b vdd vss tgate wn=64u wp=80u
@@ -60,7 +60,7 @@ XCMO   vdd vss voutp voutn cm2 vocm vnom2 p1 p1b p2 p2b     cmfb
 XCM1   vdd vss o1p o1n cm1 vrep vnom1 p1 p1b p2 p2b         cmfb
 
 * trim, higher code moves the output offset up
-XDAC   vdd vss ibt trim5 trim4 trim3 trim2 trim1 trim0 foldn foldp trimdac
+XDAC   vdd vss ibt trim5 trim4 trim3 trim2 trim1 trim0 foldn foldp foldr trimdac
 +      wpair=160u lpair=0.25u
 
 .ends moorgainstage

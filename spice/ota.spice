@@ -39,11 +39,12 @@ XMLN   outn  cm2 vdd vdd sg13_lv_pmos w=120u l=0.5u ng=30
 * zero is placed below the output pole rather than at infinity.
 XRZP   o1p  zp  vss rppd w=1u l=10u b=0      $ about 2.7 kOhm, left-half-plane zero
 XRZN   o1n  zn  vss rppd w=1u l=10u b=0
-* Each 1.54 pF is two 22.6 um units, because the kit's generator draws at most
-* 30 um a side. Same area and nearly the same edge as one 32 um square.
-XCCP1  zp   outp cap_cmim w=22.6u l=22.6u    $ 62 degrees or more with the real loads
-XCCP2  zp   outp cap_cmim w=22.6u l=22.6u
-XCCN1  zn   outn cap_cmim w=22.6u l=22.6u
-XCCN2  zn   outn cap_cmim w=22.6u l=22.6u
+* Each 1.76 pF is two 24.2 um units, because the kit's generator draws at most
+* 30 um a side. 15 % above the first 1.54 pF, for the phase margin of the
+* extracted core at ff_hot once the first-stage common mode sat at its target.
+XCCP1  zp   outp cap_cmim w=24.2u l=24.2u    $ 62 degrees or more with the real loads
+XCCP2  zp   outp cap_cmim w=24.2u l=24.2u
+XCCN1  zn   outn cap_cmim w=24.2u l=24.2u
+XCCN2  zn   outn cap_cmim w=24.2u l=24.2u
 
 .ends ota

@@ -4,7 +4,7 @@
 
 * wpair, lpair and itail copy the OTA input pair (one device and its tail),
 * and the replica runs at 1/scale of it with the same current density.
-.subckt trimdac vdd vss ibt trim5 trim4 trim3 trim2 trim1 trim0 ioutp ioutn
+.subckt trimdac vdd vss ibt trim5 trim4 trim3 trim2 trim1 trim0 ioutp ioutn icm
 + wpair=40u lpair=1u itail=150u scale=32
 
 * ---------------------------------------------------------------------------
@@ -165,5 +165,19 @@ XMU5_29   bit5      gate      vdd       vdd  sg13_lv_pmos w=0.4u l=13u ng=1
 XMU5_30   bit5      gate      vdd       vdd  sg13_lv_pmos w=0.4u l=13u ng=1
 XMU5_31   bit5      gate      vdd       vdd  sg13_lv_pmos w=0.4u l=13u ng=1
 XMU5_32   bit5      gate      vdd       vdd  sg13_lv_pmos w=0.4u l=13u ng=1
+
+* ---------------------------------------------------------------------------
+* Common-mode replica
+* ---------------------------------------------------------------------------
+
+* Every code puts 31.5 units on each folding node on average, which the
+* first-stage PMOS sources then need not supply. Five units, close to a sixth
+* of that, go into the nominal-control diode, which is a sixth of a source, so
+* the first-stage common mode keeps its target at every code and corner.
+XMCM1     icm       gate      vdd       vdd  sg13_lv_pmos w=0.4u l=13u ng=1
+XMCM2     icm       gate      vdd       vdd  sg13_lv_pmos w=0.4u l=13u ng=1
+XMCM3     icm       gate      vdd       vdd  sg13_lv_pmos w=0.4u l=13u ng=1
+XMCM4     icm       gate      vdd       vdd  sg13_lv_pmos w=0.4u l=13u ng=1
+XMCM5     icm       gate      vdd       vdd  sg13_lv_pmos w=0.4u l=13u ng=1
 
 .ends trimdac

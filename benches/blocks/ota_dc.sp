@@ -12,7 +12,7 @@ Ibias  vdd   ibias_src 10u
 Rib    vdd   ibias_src 10meg
 Rbias  ibias_src ibias 100
 
-Xbias  vdd vss ibias ibt btail bncas bpcas vrep vnom1 vnom2 bias
+Xbias  vdd vss ibias ibt btail bncas bpcas vrep vnom1 vnom2 vcmi foldr bias
 Vibt   ibt_src 0 {vdd/2}
 Ribt   ibt ibt_src 100
 

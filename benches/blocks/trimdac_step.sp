@@ -25,8 +25,10 @@ RT0       t0        trim0     100
 * folding nodes held at 0.25 V
 VOP       ioutp     0         0.25
 VON       ioutn     0         0.25
+* common-mode replica at a nominal-control level
+VCM       icm       0         0.8
 
-XDAC vdd 0 ibt trim5 trim4 trim3 trim2 trim1 trim0 ioutp ioutn trimdac
+XDAC vdd 0 ibt trim5 trim4 trim3 trim2 trim1 trim0 ioutp ioutn icm trimdac
 
 * ---------------------------------------------------------------------------
 * Input pair device at 75 uA
