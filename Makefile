@@ -16,7 +16,7 @@ DIE     ?= mc01
 CONFIGS := $(wildcard signoff/*.toml)
 RUNS    := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: sim trim check test gds signoff pending layout model crossings
+.PHONY: sim trim check test gds signoff pending layout model crossings logic flow
 
 sim:
 	$(PYTHON) -m moorgainstage.simcli --corner '$(CORNER)' --temp '$(TEMP)'
@@ -36,6 +36,16 @@ signoff:
 
 pending:
 	@echo "signoff/pending:"; cat signoff/pending
+
+# ---------------------------------------------------------------------------
+# Trim controller
+# ---------------------------------------------------------------------------
+
+logic:
+	$(PYTHON) -m moorgainstage.logicrun
+
+flow:
+	$(PYTHON) -m moorgainstage.flowrun
 
 # ---------------------------------------------------------------------------
 # Drawn core
@@ -66,5 +76,14 @@ layout: gds build/merged/ota.spice
 crossings: gds build/merged/ota.spice
 	$(PYTHON) -m moorgainstage.crossings --record doc/crossings.rst
 
-model:
-	@echo "make model: the error-and-noise model is not built yet" >&2; exit 1
+# ---------------------------------------------------------------------------
+# Error-and-noise model
+# ---------------------------------------------------------------------------
+
+model: gds build/merged/ota.spice
+	$(PYTHON) -m moorgainstage.modelfit --corner '$(CORNER)' --temp '$(TEMP)'
+
+# long records from the model at every corner, outside CI
+.PHONY: model-linearity model-spectrum model-rate
+model-linearity model-spectrum model-rate: gds build/merged/ota.spice
+	$(PYTHON) -m moorgainstage.modelrecords --record $(@:model-%=%) --doc doc/model_records.rst

@@ -118,6 +118,41 @@ draws at most 30 um on a side. Each is now two units of 22.6 um in parallel,
 which the generator draws, and the loop and settle benches were run again at
 every corner before the OTA was drawn.
 
+1.12 First-stage common mode away from its target
+-------------------------------------------------
+
+The first crossings run (``make crossings``) read -24.4 mV of start-up output
+common mode at ff, 1.32 V and -40 C, against 20 mV, and the same bench then
+read -21.5 mV at ff_hot (sim startup ff_hot), where the gain bench read
+-26.5 mV of output common mode over 10 samples (sim gain ff_hot). The SC
+CMFB of the first stage has no gain, so the first-stage common mode sat
+above its target by the offset of its control from vnom1, 30 to 47 mV in the
+macro. Two causes were found. The trim DAC puts 31.5 units on each folding
+node on average, which the first-stage PMOS sources then need not supply, and
+vnom1 came from a plain 10 uA mirror, while at 1.32 V and -40 C the sinks
+carried 8 % less and the tail 5 % more than nominal because of their drain
+voltages. vnom1 now comes from a sixth-scale replica of one folding branch
+(sink, NMOS cascode, a twelfth of the tail through a copy of the input pair,
+PMOS source and cascode), and the trim DAC feeds five units of its own into
+the replica's folding node. The first-stage control offset is now within
+5 mV at every corner and crossing (sim ota_dc, and the OTA bench at the
+crossings), the start-up common mode is within 12 mV (sim startup, all
+corners and crossings), and the output common mode at ff_hot reads
+-12.3 mV (sim gain ff_hot, 10 samples).
+
+1.13 Phase margin once the common mode was centred
+--------------------------------------------------
+
+With the first-stage common mode at its target the second stage runs at its
+nominal current rather than about 10 % above it, and the loop on the
+extracted core fell from 59.4 to 55.3 degrees at ff_hot (sim loop ff_hot). A
+nulling resistor of 11 um gave 59.4 and 60.5 degrees at ff_hot and ss_cold on
+the schematic, and Miller units of 24.2 um instead of 22.6 um gave 62.8 and
+68.1 degrees. The Miller units were enlarged, and the extracted core now
+reads 60.7 degrees at ff_hot and at least 63 degrees at the other corners
+(sim loop, all corners), while settling stays at 0.0036 % at ss_cold (sim
+settle, all corners).
+
 2 Testbenches
 =============
 

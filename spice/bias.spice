@@ -44,10 +44,11 @@ XMV1C  vnom1 bpcas srcr  vdd sg13_lv_pmos w=8u    l=0.5u ng=2   $ sixth of a PMO
 
 * --- second-stage nominal control --------------------------------------------------
 * Load replica, a 1/3.1 copy of the second stage at about 45 uA. The area
-* keeps its mismatch out of the output common mode. The PMOS is 10 % wider
+* keeps its mismatch out of the output common mode. The PMOS is 14 % wider
 * than the load density because its drain sits one Vgs below vdd rather than
-* at mid-supply, which centres the output common mode within 5 mV at every corner.
-XMV2   vnom2 vnom2 vdd vdd sg13_lv_pmos w=48u l=0.5u ng=8
+* at mid-supply, which puts the control within 6 mV of its need at every corner,
+* high when cold and low when hot, so the two ends share the margin.
+XMV2   vnom2 vnom2 vdd vdd sg13_lv_pmos w=50u l=0.5u ng=8
 XMR2   vnom2 vrep  vss vss sg13_lv_nmos w=4.48u l=0.7u
 
 .ends bias
