@@ -153,6 +153,23 @@ reads 60.7 degrees at ff_hot and at least 63 degrees at the other corners
 (sim loop, all corners), while settling stays at 0.0036 % at ss_cold (sim
 settle, all corners).
 
+1.14 Output common mode at ss_cold
+----------------------------------
+
+The first whole sign-off after 1.12 read 20.9 mV of output common mode at
+ss_cold (mean plus 3 sigma of 10 samples) against 20 mV, with a mean of
++9.6 mV, while ff_hot read a mean of -5.6 mV. The load replica leaves the
+second-stage control about 5 mV high when cold and a few mV low when hot, and
+the common mode is still about 2.5 mV from its final value after the 21
+warm-up periods of the gain bench (an ss_cold run of 60 periods settled at
++8.6 mV). The load replica diode was widened from 48 to 50 um, which moves
+the common mode down by about 2 mV, to 19.2 mV at ss_cold and -15.8 mV at
+ff_hot (sim gain, 10 samples at each). A first-stage target replica of four times
+the area at 40 uA was also tried. It read 21.2 mV at ss_cold and -17.6 mV at
+ff_hot without narrowing the spread between samples, and was not kept. The
+margin at ss_cold is small, and a load replica that follows the loads over
+temperature would remove the spread.
+
 2 Testbenches
 =============
 
