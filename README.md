@@ -34,8 +34,9 @@ together.
 | refgen   | rppd divider for vocm and vcmi with cap_cmim decoupling                 |
 | clkgen   | cross-coupled NOR non-overlap generator with the advanced phase p1a     |
 | tgate    | transmission gate with parameters wn and wp                             |
-| caparray | the eight 1 pF units with a ring of dummies                             |
+| caparray | the four 1 pF units at the centre of a 4 x 4 array, twelve dummies around them |
 | trimdac  | 6-bit binary-weighted current DAC with a gm-tracking unit current       |
+| trim_sar | successive-approximation trim controller in SystemVerilog (rtl/), not placed in the macro |
 
 ## 2 Pins
 
@@ -57,98 +58,73 @@ together.
 
 ## 3 Results
 
-Every figure below comes from one run, the sign-off of `make check` on
-commit c646603 (2026-12-24), on the schematic netlist: every block in
-transistors, junction areas from the kit's device wrapper and estimated wire
-loads. A figure is the worst over the four corners of the following table
-unless a corner is named, and a mismatch row takes |mean| + 3 sigma of its
-samples.
+The datasheet, `doc/datasheet.rst`, states every figure with its corner and
+the run that made it. The rows of the whole macro are judged on the extracted
+netlists of the drawn OTA, CMFB cells and capacitor array, with the clock
+generator, switches, bias, references and trim DAC from their schematics and
+estimated wire loads. Each drawn block also has a row of its own on its
+extracted layout. A mismatch row takes |mean| + 3 sigma of its samples, and
+any other row the worst of the four corners of the following table.
 
-| Corner  | Process | vdd    | Temperature |
-|---------|---------|--------|-------------|
-| tt      | tt      | 1.20 V | 27 C        |
-| ss_cold | ss      | 1.08 V | -40 C       |
-| ss_hot  | ss      | 1.08 V | 125 C       |
-| ff_hot  | ff      | 1.32 V | 125 C       |
+| Corner  | Process | vdd    | Temperature | Passives |
+|---------|---------|--------|-------------|----------|
+| tt      | tt      | 1.20 V | 27 C        | typical  |
+| ss_cold | ss      | 1.08 V | -40 C       | wcs      |
+| ss_hot  | ss      | 1.08 V | 125 C       | wcs      |
+| ff_hot  | ff      | 1.32 V | 125 C       | bcs      |
 
-The rows of the specification are listed in the following table.
+The rows are listed in the following table.
 
-| Row              | Limit            | Figure        | Where                    | Status |
-|------------------|------------------|---------------|--------------------------|--------|
-| function_tt      | at most 2 mV     | 0.29 mV       | tt                       | met |
-| function         | at most 2 mV     | 0.50 mV       | ss_hot                   | met |
-| settling         | at most 0.05 %   | 0.0017 %      | ss_cold                  | met |
-| gain_error       | within 0.3 %     | -0.147 %      | ss_hot, 10 samples       | met |
-| noise (estimate) | at most 180 uV   | 158 uV        | ff_hot at 125 C          | met |
-| offset_trimmed   | within 0.5 mV    | 0.31 mV       | tt, 12 samples           | met |
-| offset_untrimmed | reported         | -2.62 mV      | tt, 12 samples           | reported |
-| offset_cold      | within 1.5 mV    | 0.35 mV       | worst of 12 samples      | met |
-| offset_hot       | within 1.5 mV    | -0.44 mV      | worst of 12 samples      | met |
-| pm_diff          | at least 55 deg  | 71.9 deg      | ss_cold                  | met |
-| pm_cm            | at least 55 deg  | 113.2 deg     | ff_hot                   | met |
-| power            | at most 1.5 mW   | 0.86 mW       | tt                       | met |
-| startup          | within 20 mV     | 12.4 mV       | ss_hot                   | met |
-| settling_10msps  | at most 0.05 %   | 0.00017 %     | tt                       | met (stretch) |
-| model_match, sfdr | at most 1 mV, at least 70 dB | | | model not built yet |
+<!-- results: written by doc/results.py, do not edit -->
+<!-- end of results -->
 
-The project adds rows of its own for the design review, listed in the
-following table.
-
-| Row              | Limit            | Figure        | Where                    | Status |
-|------------------|------------------|---------------|--------------------------|--------|
-| switch_ron       | at most 500 Ohm  | 488 Ohm       | ss_cold                  | met |
-| chord_gain_pos, chord_gain_neg | at least 70 dB | 68.9 dB | ss_hot          | missed, pending |
-| clock_lead       | at least 0 ns    | 0.70 ns       | ff_hot                   | met |
-| output_hold      | at least 1.0 ns  | 1.65 ns       | ff_hot                   | met |
-| offset_supply    | within 0.5 mV    | 0.44 mV       | tt, 12 samples           | met |
-| trim_step_spread | at most 10 %     | 20.4 %        | worst of 12 samples      | missed, pending |
-
-The ramp at the typical corner is plotted below (`doc/plots/ramp_plot.py`
-writes the plot from the samples of that run). The deviation from 2 x input
-is the gain error of about -0.06 %, and the deviation from the fitted line
-is below 0.01 mV.
-
-![Ramp at the typical corner](doc/plots/ramp_tt.png)
-
-The whole list of rows is printed by `make check`, and every row not yet met
-or not yet built stands in `signoff/pending` with its reason. The noise figure
-is an estimate from .noise in the held amplify configuration and kT/C, because
-ngspice has no periodic noise analysis. In the run above the operating point
-of some gain and noise runs converged only by ngspice's transient fallback,
-which sign-off notes. The held operating point of the noise bench does not
-converge at ss_cold at -40 C, which the noise row (run at 125 C) does not
-reach, and the first-stage CMFB loop shows a large return ratio at 180 degrees
-from 10 to 300 kHz whose stability is not checked yet. Both are listed as
-pending.
+Every row not yet met or not yet built stands in `signoff/pending` with its
+reason, and `make check` prints that list. The noise figure is an estimate
+from .noise in the held amplify configuration and kT/C, because ngspice has
+no periodic noise analysis. The crossings of the ranges outside the four
+corners are recorded in `doc/crossings.rst`, the review findings in
+`doc/design_review.rst` and the design failures in `doc/failures.rst`.
 
 ## 4 Use
 
-Two commands set the design up and check it:
+The main commands are listed in the following table.
 
-```
-make sim CORNER=ss TEMP=125     # 16-point ramp through the whole macro
-make check                      # tests, sign-off of every configuration, pending list
-```
+| Command | Action |
+|---------|--------|
+| `make sim CORNER=ss TEMP=125` | 16-point ramp through the whole macro, figures marked schematic or extracted |
+| `make trim DIE=mc07` | production trim of the mismatch instance of seed 7, code and residual in `build/trim/mc07.txt` |
+| `make layout` | draws the OTA, CMFB and capacitor array in Magic, then DRC, LVS and extraction of each |
+| `make model CORNER=ss TEMP=125` | fits the error-and-noise model from that corner's block benches |
+| `make logic` | trim controller testbench and reset test in Icarus |
+| `make flow` | trim controller through the OpenROAD flow at the slow and fast corners |
+| `make crossings` | short benches at the crossings of the ranges, recorded in `doc/crossings.rst` |
+| `make check` | tests, sign-off of every configuration, pending list |
 
 `make sim` takes a process (tt, ss or ff) and runs the locked corner of that
 process with its supply at the given temperature (-40 to 125 C, default tt and
-27 C). Each figure is marked schematic or extracted. `make trim DIE=mc07` runs
-the production trim on the mismatch instance of seed 7 and writes the code and
-the residual offset to `build/trim/mc07.txt`. `make layout` and
-`make model` are not built yet and say so.
+27 C). `make model-linearity`, `make model-spectrum` and `make model-rate`
+run records too long for CI through the model and write them to
+`doc/model_records.rst`.
 
 ## 5 Sign-off
 
 `signoff` is the project's sign-off tool and must be installed for
 `make check`. Its last line is the verdict, and only SIGNOFF PASS is signed
 off. SIGNOFF OPEN means that every failed item is listed in `signoff/pending`.
-The configuration `signoff/moorgainstage.toml` includes
-`signoff/moorgainstage.limits.toml`, which is a locked copy of the
-specification's limits and is never edited.
+The configuration `signoff/moorgainstage.toml` holds the whole macro and
+includes `signoff/moorgainstage.limits.toml`, a locked copy of the
+specification's limits that is never edited. `signoff/ota.toml`,
+`signoff/cmfb.toml` and `signoff/caparray.toml` hold the drawn blocks, each
+with its own locked limits.
 
-The benches are plain ngspice decks under `benches/`, and the trim is a
-command bench run by `python3 -m moorgainstage.trimrun`. The ramp, FFT and trim
-search measurements are product code in `moorgainstage/`, tested by pytest.
+The benches are plain ngspice decks under `benches/`. The trim search, the
+model, the trim controller testbenches and the flow are command benches run
+by `python3 -m moorgainstage.trimrun`, `modelrun`, `logicrun` and `flowrun`.
+The measurements, the fit and the parsers are product code in
+`moorgainstage/`, tested by pytest, and `doc/results.py` writes the results
+tables from a sign-off run.
 
-Python 3.11 with numpy, scipy, pytest and matplotlib is needed
-(`requirements.txt`), together with ngspice 45 and its shared library.
+Python 3.11 with numpy, scipy, pytest, matplotlib and klayout is needed
+(`requirements.txt`), together with ngspice 45 and its shared library, Magic,
+Netgen, KLayout, Icarus Verilog, Yosys and OpenROAD-flow-scripts with the
+IHP SG13G2 PDK under `$PDK_ROOT`.
