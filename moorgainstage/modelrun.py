@@ -1,0 +1,102 @@
+# ---------------------------------------------------------------------------
+# modelrun.py  model fit against the transistor ramp, per corner
+# ---------------------------------------------------------------------------
+
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from . import model
+from .measure import MeasurementError, sfdr
+from .modelfit import BENCHES, BenchError, derived, fit_corner, run_deck
+
+RAMP_DECK = "benches/ramp.sp"
+RAMP_CELLS = ["ota", "cmfb", "bias", "refgen", "clkgen", "tgate", "caparray", "trimdac"]
+RAMP_POINTS = 16
+
+# coherent full-scale sine for the SFDR, an odd number of cycles in the record
+SINE_SAMPLES = 1024
+SINE_CYCLES = 79
+FULL_SCALE_INPUT = 0.25          # V, differential input amplitude
+FAST_PERIOD = 100e-9             # s, 10 MS/s
+
+
+def ramp_samples(path):
+    """Differential input and output of the 16 ramp samples."""
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise BenchError(f"ramp: cannot read {path.name} ({error})") from None
+    if data.shape != (RAMP_POINTS, 3) or not np.all(np.isfinite(data)):
+        raise BenchError(f"ramp: {path.name} holds {data.shape[0]} rows, expected "
+                         f"{RAMP_POINTS} of three numbers")
+    if list(data[:, 0]) != list(range(RAMP_POINTS)):
+        raise BenchError(f"ramp: {path.name} does not hold samples 0 to {RAMP_POINTS - 1} in order")
+    return data[:, 1], data[:, 2]
+
+
+def compare(params, vin, vout):
+    """Largest difference of the model and of the ideal stage from the transistors, in V."""
+    fitted = model.sample(params, vin)
+    return (float(np.max(np.abs(fitted - vout))),
+            float(np.max(np.abs(model.NOMINAL_GAIN * np.asarray(vin) - vout))))
+
+
+def sine_sfdr(params, samples=SINE_SAMPLES, cycles=SINE_CYCLES, period=model.PERIOD):
+    phase = 2 * np.pi * cycles * np.arange(samples) / samples
+    output = model.sample(params, FULL_SCALE_INPUT * np.sin(phase), period)
+    return sfdr(output, signal_bin=cycles).sfdr_db
+
+
+def main():
+    try:
+        folder = Path(os.environ["SIGNOFF_DIR"])
+        header = Path(os.environ["SIGNOFF_HEADER"])
+        netlist = Path(os.environ["SIGNOFF_NETLIST"])
+        temp = float(os.environ["SIGNOFF_TEMP"])
+        corner = os.environ["SIGNOFF_CORNER"]
+    except (KeyError, ValueError) as error:
+        print(f"model: sign-off environment incomplete: {error}", file=sys.stderr)
+        return 1
+
+    try:
+        params, checks = fit_corner(folder, header, netlist)
+        (folder / "ramp_samples.txt").unlink(missing_ok=True)
+        run_deck("ramp", RAMP_DECK, folder, header, netlist, RAMP_CELLS)
+        vin, vout = ramp_samples(folder / "ramp_samples.txt")
+        model_error, ideal_error = compare(params, vin, vout)
+        spectrum = sine_sfdr(params)
+        settle10 = model.settle_error_pct(params, FAST_PERIOD)
+    except (BenchError, MeasurementError, model.ModelError) as error:
+        print(f"model: {error}", file=sys.stderr)
+        return 1
+    if ideal_error <= 0:
+        print("model: the transistor ramp equals the ideal stage exactly, no ratio", file=sys.stderr)
+        return 1
+
+    print(f"corner {corner} at {temp:g} C, model fitted from {', '.join(name for name, _ in BENCHES)}; "
+          "the ramp is the whole macro in transistors, every other figure comes from the model, "
+          "and the noise is an estimate from .noise and kT/C")
+    for index, (level, measured, fitted) in enumerate(zip(vin, vout, model.sample(params, vin))):
+        print(f"ramp point {index:2d} input {level:+.6f} V transistors {measured:+.6f} V "
+              f"model {fitted:+.6f} V difference {(fitted - measured) * 1e3:+.4f} mV")
+    figures = dict(params)
+    figures.update(checks)
+    figures.update(derived(params, temp))
+    figures.update({
+        "ramp_error_mv": model_error * 1e3,
+        "ideal_error_mv": ideal_error * 1e3,
+        "match_ratio": model_error / ideal_error,
+        "sfdr_db": spectrum,
+        "settle10_error_pct": settle10,
+        "settle5_error_pct": model.settle_error_pct(params, model.PERIOD),
+    })
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
