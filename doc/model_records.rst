@@ -17,7 +17,7 @@ figure here comes from the model. A record that has not been run has no section.
 1 Full-scale linearity
 ----------------------
 
-Run of ``make model-linearity`` on commit c12212b with uncommitted changes,
+Run of ``make model-linearity`` on commit c8ac898 with uncommitted changes,
 2026-12-25, exit status 0: 4 of 4 corners fitted, 0 missed.
 
 A ramp of 1024 points from -0.25 to +0.25 V goes through the model at 5 MS/s.
@@ -39,7 +39,7 @@ ff_hot   0.0044    0.0045     0.6603               -0.0531         met
 2 Spectrum near half the sample rate
 ------------------------------------
 
-Run of ``make model-spectrum`` on commit c12212b with uncommitted changes,
+Run of ``make model-spectrum`` on commit c8ac898 with uncommitted changes,
 2026-12-25, exit status 0: 4 of 4 corners fitted, 0 missed.
 
 A coherent full-scale sine of 8191 cycles in 16384 samples at 5 MS/s, just
@@ -61,7 +61,7 @@ ff_hot   105.18     8189                met
 3 Settling error against sample rate
 ------------------------------------
 
-Run of ``make model-rate`` on commit c12212b with uncommitted changes,
+Run of ``make model-rate`` on commit c8ac898 with uncommitted changes,
 2026-12-25, exit status 0: 4 of 4 corners fitted, 0 missed.
 
 The settling error of a full-scale step at the end of the amplify phase, in %
