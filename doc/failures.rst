@@ -170,6 +170,19 @@ ff_hot without narrowing the spread between samples, and was not kept. The
 margin at ss_cold is small, and a load replica that follows the loads over
 temperature would remove the spread.
 
+1.15 Trimmed offset over the supply (open)
+------------------------------------------
+
+The sign-off run of commit dca7349 read -0.635 mV for the trimmed offset at
+1.08 and 1.32 V (3 sigma of 12 dice) against the project's 0.5 mV. The
+residual moves by about 8 % of the trim correction between the two supplies,
+so the dice that need the largest corrections miss, while the trim DAC's
+unit current alone moves by 5 % (sim trimdac_step tt at 1.08, 1.2 and
+1.32 V). Twenty warm-up periods instead of eight in the trim run moved the
+two worst dice by under 0.01 mV, so the common-mode start-up of the run is
+not the cause. The rest of the supply dependence is not found yet, and the
+row is listed as pending.
+
 2 Testbenches
 =============
 

@@ -199,11 +199,15 @@ def step_error_at(time, output, instant):
 # Running the benches
 # ---------------------------------------------------------------------------
 
-def deck_text(path, header, netlist, cells=CELLS):
+def deck_text(path, header, netlist, cells=CELLS, params=None):
     """The bench with the corner's header and cells, its own includes resolved."""
     lines = Path(path).read_text().splitlines()
     body = []
+    unset = dict(params or {})
     for line in lines[1:]:
+        match = re.match(r"^\.param\s+(\w+)\s*=", line, flags=re.I)
+        if match and match.group(1) in unset:
+            line = f".param {match.group(1)} = {unset.pop(match.group(1))}"
         match = re.match(r"^\.include\s+(\S+)\s*$", line, flags=re.I)
         if match:
             name = Path(match.group(1))
@@ -211,13 +215,15 @@ def deck_text(path, header, netlist, cells=CELLS):
                 continue
             line = f".include {ROOT / name}"
         body.append(line)
+    if unset:
+        raise BenchError(f"{Path(path).name} has no .param line for {', '.join(unset)}")
     return "\n".join([lines[0], f".include {header}", f".include {netlist}"] + body) + "\n"
 
 
-def run_deck(name, path, folder, header, netlist, cells=CELLS):
+def run_deck(name, path, folder, header, netlist, cells=CELLS, params=None):
     """Run one deck in folder with ngspice and return what it printed."""
     deck = folder / f"{name}.sp"
-    deck.write_text(deck_text(ROOT / path, header, netlist, cells))
+    deck.write_text(deck_text(ROOT / path, header, netlist, cells, params))
     try:
         run = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder,
                              capture_output=True, text=True)

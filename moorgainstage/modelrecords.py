@@ -153,7 +153,9 @@ def commit():
     try:
         run = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT,
                              capture_output=True, text=True)
-        dirty = subprocess.run(["git", "status", "--porcelain"], cwd=ROOT,
+        # the record file itself is rewritten between records
+        dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no", "--",
+                                ".", ":!doc/model_records.rst"], cwd=ROOT,
                                capture_output=True, text=True).stdout.strip()
     except OSError:
         return "an unknown commit"

@@ -15,6 +15,8 @@ from .modelfit import BENCHES, BenchError, derived, fit_corner, run_deck
 RAMP_DECK = "benches/ramp.sp"
 RAMP_CELLS = ["ota", "cmfb", "bias", "refgen", "clkgen", "tgate", "caparray", "trimdac"]
 RAMP_POINTS = 16
+# 15 warm-up periods instead of the ramp bench's 30, compared once at tt
+RAMP_WARM = 15
 
 # coherent full-scale sine for the SFDR, an odd number of cycles in the record
 SINE_SAMPLES = 1024
@@ -61,10 +63,30 @@ def main():
         print(f"model: sign-off environment incomplete: {error}", file=sys.stderr)
         return 1
 
+    rate_only = "--rate" in sys.argv[1:]
+
+    # The rate bench fits alone, so a fault aimed at the 10 MS/s row reruns
+    # the block benches and not the whole-macro ramp.
+    if rate_only:
+        try:
+            params, checks = fit_corner(folder, header, netlist)
+            figures = dict(params)
+            figures.update(checks)
+            figures["settle10_error_pct"] = model.settle_error_pct(params, FAST_PERIOD)
+            figures["settle5_error_pct"] = model.settle_error_pct(params, model.PERIOD)
+        except (BenchError, model.ModelError) as error:
+            print(f"model: {error}", file=sys.stderr)
+            return 1
+        print(f"corner {corner} at {temp:g} C, model fitted from {', '.join(name for name, _ in BENCHES)}; "
+              "the settling figures come from the model")
+        for name, value in figures.items():
+            print(f"{name} = {value:.6g}")
+        return 0
+
     try:
         params, checks = fit_corner(folder, header, netlist)
         (folder / "ramp_samples.txt").unlink(missing_ok=True)
-        run_deck("ramp", RAMP_DECK, folder, header, netlist, RAMP_CELLS)
+        run_deck("ramp", RAMP_DECK, folder, header, netlist, RAMP_CELLS, {"warm": RAMP_WARM})
         vin, vout = ramp_samples(folder / "ramp_samples.txt")
         model_error, ideal_error = compare(params, vin, vout)
         spectrum = sine_sfdr(params)

@@ -419,3 +419,14 @@ def test_amplify_bench_switches_follow_the_top_level():
     product = instances(modelfit.ROOT / "spice" / "moorgainstage.spice", names)
     bench = instances(modelfit.ROOT / "benches" / "blocks" / "model_amplify.sp", names)
     assert set(product) == names and bench == product
+
+
+def test_deck_parameter_override(tmp_path):
+    deck = tmp_path / "bench.sp"
+    deck.write_text("title\n.param period = 200n\n.param warm   = 30\n.end\n")
+    text = modelfit.deck_text(deck, tmp_path / "header.spice", tmp_path / "cells.spice",
+                              params={"warm": 15})
+    assert ".param warm = 15" in text and "= 30" not in text and ".param period = 200n" in text
+    with pytest.raises(modelfit.BenchError):
+        modelfit.deck_text(deck, tmp_path / "header.spice", tmp_path / "cells.spice",
+                           params={"settle": 3})
