@@ -7,9 +7,10 @@ moorgainstage failures
 ======================
 
 Each failure met while the macro was brought up is kept here with its cause
-and the fix that was applied. Every figure here comes from a simulation of the
-schematic netlist unless a note names the extracted one, and a run named ``sim BENCH CORNER`` is ``signoff sim
-signoff/moorgainstage.toml BENCH --corner CORNER``.
+and the fix that was applied. A run named ``sim BENCH CORNER`` is ``signoff
+sim signoff/moorgainstage.toml BENCH --corner CORNER``. Notes 1.1 to 1.11 and
+2.1 to 2.10 were met on the schematic netlist, and the later notes with the
+drawn OTA, CMFB cells and capacitor array extracted.
 
 1 Circuit
 =========

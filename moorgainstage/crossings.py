@@ -26,7 +26,9 @@ CROSSINGS = [
 
 def value(item):
     if isinstance(item, str):
-        return '"' + item.replace('"', '\\"') + '"'
+        return '"' + item.replace("\\", "\\\\").replace('"', '\\"') + '"'
+    if isinstance(item, bool):
+        return "true" if item else "false"
     if isinstance(item, list):
         return "[" + ", ".join(value(v) for v in item) + "]"
     if isinstance(item, dict):

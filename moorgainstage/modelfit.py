@@ -15,7 +15,7 @@ import numpy as np
 from scipy.optimize import least_squares
 
 from . import model
-from .simcli import TEMP_RANGE, pick_corner
+from .simcli import corner_from_arguments
 
 ROOT   = Path(__file__).resolve().parent.parent
 CONFIG = ROOT / "signoff" / "moorgainstage.toml"
@@ -398,16 +398,7 @@ def main(argv=None):
     if args.bench:
         return bench_main()
 
-    try:
-        temp = float(args.temp)
-    except ValueError:
-        parser.error(f"TEMP must be a number of degrees C, not '{args.temp}'")
-    if not TEMP_RANGE[0] <= temp <= TEMP_RANGE[1]:
-        parser.error(f"TEMP {temp:g} C lies outside {TEMP_RANGE[0]:g} to {TEMP_RANGE[1]:g} C")
-    try:
-        corner = pick_corner(args.corner, temp)
-    except ValueError as error:
-        parser.error(str(error))
+    corner, temp = corner_from_arguments(parser, args.corner, args.temp)
 
     target = ROOT / RUNS / f"parameters_{corner['name']}_{temp:g}C.txt"
     print(f"corner {corner['name']}: process {corner['process']}, vdd {corner['vdd']} V, "

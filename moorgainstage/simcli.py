@@ -74,22 +74,26 @@ def netlists(config=ROOT / CONFIG):
     return drawn, schematic
 
 
+def corner_from_arguments(parser, process, temp_text):
+    """Locked corner and temperature from make's CORNER and TEMP, or a usage error."""
+    try:
+        temp = float(temp_text)
+    except ValueError:
+        parser.error(f"TEMP must be a number of degrees C, not '{temp_text}'")
+    if not TEMP_RANGE[0] <= temp <= TEMP_RANGE[1]:
+        parser.error(f"TEMP {temp:g} C lies outside {TEMP_RANGE[0]:g} to {TEMP_RANGE[1]:g} C")
+    try:
+        return pick_corner(process, temp), temp
+    except ValueError as error:
+        parser.error(str(error))
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="ramp of the whole macro")
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--temp", default="27")
     args = parser.parse_args(argv)
-
-    try:
-        temp = float(args.temp)
-    except ValueError:
-        parser.error(f"TEMP must be a number of degrees C, not '{args.temp}'")
-    if not TEMP_RANGE[0] <= temp <= TEMP_RANGE[1]:
-        parser.error(f"TEMP {temp:g} C lies outside {TEMP_RANGE[0]:g} to {TEMP_RANGE[1]:g} C")
-    try:
-        corner = pick_corner(args.corner, temp)
-    except ValueError as error:
-        parser.error(str(error))
+    corner, temp = corner_from_arguments(parser, args.corner, args.temp)
 
     print(f"corner {corner['name']}: process {corner['process']}, vdd {corner['vdd']} V, "
           f"temperature {temp:g} C")

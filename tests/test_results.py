@@ -61,3 +61,9 @@ def test_readme_without_markers_fails(tmp_path):
                          "--rst", str(tmp_path / "results.rst")]) == 0
     text = readme.read_text()
     assert "stale table" not in text and "| function_tt | specification |" in text and text.endswith("tail\n")
+
+
+def test_item_without_unit():
+    value, unit, limit, where = results.parse_item("0.1504 (at most 0.5) at ff_hot; 4 values from 0.09 to 0.15")
+    assert (value, unit, limit, where) == (0.1504, "", "at most 0.5", "ff_hot")
+    assert results.figure_text(0.0, "") == "0"

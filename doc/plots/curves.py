@@ -28,6 +28,9 @@ import matplotlib.pyplot as plt  # noqa: E402
 from matplotlib.ticker import MultipleLocator  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[2]
+sys.path.insert(0, str(ROOT))
+from moorgainstage.crossings import table as toml_table, value as toml_value  # noqa: E402
+
 PLOTS = ROOT / "doc" / "plots"
 RUNS = ROOT / "build" / "plots"
 CONFIG = ROOT / "signoff" / "moorgainstage.toml"
@@ -120,22 +123,6 @@ def write_deck(bench, folder):
 # ---------------------------------------------------------------------------
 # Scratch configuration
 # ---------------------------------------------------------------------------
-
-def toml_value(item):
-    if isinstance(item, str):
-        return '"' + item.replace("\\", "\\\\").replace('"', '\\"') + '"'
-    if isinstance(item, bool):
-        return "true" if item else "false"
-    if isinstance(item, list):
-        return "[" + ", ".join(toml_value(value) for value in item) + "]"
-    if isinstance(item, dict):
-        return "{ " + ", ".join(f"{key} = {toml_value(value)}" for key, value in item.items()) + " }"
-    return repr(item)
-
-
-def toml_table(header, entries):
-    return [f"[[{header}]]"] + [f"{key} = {toml_value(value)}" for key, value in entries.items()] + [""]
-
 
 def write_config(path, decks):
     limits = tomllib.loads(LIMITS.read_text())
@@ -514,6 +501,7 @@ def main(argv=None):
                         help="sign-off run that holds the trim bench")
     parser.add_argument("--only", nargs="+", choices=["settle", "loop", "noise", "trim"],
                         default=["settle", "loop", "noise", "trim"], help="these plots alone")
+    parser.add_argument("--run", help="words that name the sign-off run, for the trim caption")
     args = parser.parse_args(argv)
     folder = args.folder if args.folder.is_absolute() else ROOT / args.folder
 
@@ -535,7 +523,7 @@ def main(argv=None):
             print(f"wrote {PLOTS / png}", flush=True)
 
         if "trim" in args.only:
-            plot_trim(dies, folder, PLOTS / "trim_residuals.png")
+            plot_trim(dies, args.run or folder, PLOTS / "trim_residuals.png")
             print(f"trim: {len(dies)} dies from {folder}")
             print(f"wrote {PLOTS / 'trim_residuals.png'}")
     except (CurveError, OSError) as error:
