@@ -181,8 +181,11 @@ so the dice that need the largest corrections miss, while the trim DAC's
 unit current alone moves by 5 % (sim trimdac_step tt at 1.08, 1.2 and
 1.32 V). Twenty warm-up periods instead of eight in the trim run moved the
 two worst dice by under 0.01 mV, so the common-mode start-up of the run is
-not the cause. The rest of the supply dependence is not found yet, and the
-row is listed as pending.
+not the cause. A reference mirror of 8 um instead of 2 um in the trim DAC
+still moved its unit current by 4.7 % over the supply (sim trimdac_step tt at
+1.08 and 1.32 V), so that mirror is not the cause either and was not kept.
+The rest of the supply dependence is not found yet, and the row is listed as
+pending.
 
 2 Testbenches
 =============
