@@ -171,21 +171,26 @@ ff_hot without narrowing the spread between samples, and was not kept. The
 margin at ss_cold is small, and a load replica that follows the loads over
 temperature would remove the spread.
 
-1.15 Trimmed offset over the supply (open)
-------------------------------------------
+1.15 Trimmed offset over the supply
+-----------------------------------
 
 The sign-off run of commit dca7349 read -0.635 mV for the trimmed offset at
 1.08 and 1.32 V (3 sigma of 12 dice) against the project's 0.5 mV. The
-residual moves by about 8 % of the trim correction between the two supplies,
-so the dice that need the largest corrections miss, while the trim DAC's
-unit current alone moves by 5 % (sim trimdac_step tt at 1.08, 1.2 and
-1.32 V). Twenty warm-up periods instead of eight in the trim run moved the
-two worst dice by under 0.01 mV, so the common-mode start-up of the run is
-not the cause. A reference mirror of 8 um instead of 2 um in the trim DAC
-still moved its unit current by 4.7 % over the supply (sim trimdac_step tt at
-1.08 and 1.32 V), so that mirror is not the cause either and was not kept.
-The rest of the supply dependence is not found yet, and the row is listed as
-pending.
+residual moved by about 8 % of the trim correction between the two supplies,
+so the dice that needed the largest corrections missed. Twenty warm-up periods
+instead of eight in the trim run moved the two worst dice by under 0.01 mV, so
+the common-mode start-up of the run was not the cause. A reference mirror of
+8 um instead of 2 um in the trim DAC still moved its unit current by 4.7 %
+over the supply (sim trimdac_step tt at 1.08 and 1.32 V), so that mirror was
+not the cause either. The cause was the 10 uA mirror that feeds the trim DAC
+(bias XMN2), whose drain sits one PMOS Vgs below vdd. Its current grew by
+about 10 % from 1.08 to 1.32 V, and the DAC's unit current, which is a gm
+replica driven by an I x R voltage, grew faster than the input pair's gm. The
+OTA with the trim DAC at full code moved by 11 % over the supply in a DC
+bench at tt. The mirror is now cascoded from bncas, which holds its drain
+near the folding-node level, and the same bench moves by 0.9 % at tt and
+1.0 % at ss_cold. The step resistor was lengthened from 51 to 72 um to
+restore the step, 0.37 mV at the input on the first die run (trim run at tt).
 
 2 Testbenches
 =============

@@ -22,7 +22,7 @@ NETLIST = {
 BLOCK = "extracted block"
 MACRO = "extracted core"
 
-FIGURE = re.compile(r"^(?P<value>-?[0-9.]+(?:e[-+]?\d+)?) (?P<unit>\S+) \((?P<limit>[^)]*)\) at (?P<where>[^;]+)")
+FIGURE = re.compile(r"^(?P<value>-?[0-9.]+(?:e[-+]?\d+)?) (?:(?P<unit>[^\s(]+) )?\((?P<limit>[^)]*)\) at (?P<where>[^;]+)")
 
 
 class ReportError(ValueError):
@@ -35,7 +35,7 @@ def parse_item(text):
     if not match:
         raise ReportError(f"unreadable row text: {text!r}")
     value = float(match["value"])
-    unit = match["unit"]
+    unit = match["unit"] or ""
     where = match["where"].replace("temp=", "at ").replace(", 3sigma of", ", 3 sigma of")
     return value, unit, match["limit"], where.strip()
 
@@ -45,7 +45,7 @@ def figure_text(value, unit):
         number = f"{value:.3g}"
     else:
         number = f"{value:.4g}" if abs(value) < 10 else f"{value:.1f}"
-    return f"{number} {unit}"
+    return f"{number} {unit}".strip()
 
 
 def load_rows(config):
@@ -96,7 +96,7 @@ def table_rows(folder):
                 value, unit, limit, where = parse_item(item["text"])
                 figure = figure_text(value, unit)
                 if limit != "no limit":
-                    limit = f"{limit} {unit}"
+                    limit = f"{limit} {unit}".strip()
                 where = re.sub(r"(\w+)=(\S+)", r"\1 \2", where)
             if row.get("stretch") and not limit:
                 limit = "reported"

@@ -10,7 +10,11 @@ XMN0   ibias ibias vss vss sg13_lv_nmos w=10u l=2u ng=4
 * --- NMOS mirrors, 10 uA each ---------------------------------------------------
 * Narrower than the input diode to offset its higher drain voltage
 XMN1   btail ibias vss vss sg13_lv_nmos w=8.4u l=2u ng=4
-XMN2   ibt   ibias vss vss sg13_lv_nmos w=10u l=2u ng=4
+* The trim DAC's current is cascoded so that it does not grow with vdd. The
+* bare mirror's drain moved with the supply, and the trim step with it by 11 %
+* from 1.08 to 1.32 V.
+XMN2   ibt2  ibias vss vss sg13_lv_nmos w=10u l=2u ng=4
+XMN2C  ibt   bncas ibt2 vss sg13_lv_nmos w=10u l=0.5u ng=2
 XMN3   bpcas ibias vss vss sg13_lv_nmos w=10u l=2u ng=4
 
 * --- PMOS reference diode -------------------------------------------------------

@@ -19,9 +19,9 @@ XMTAIL    source    ibt       vdd       vdd  sg13_lv_pmos w={8u*itail/(scale*10u
 XMREF     high      ibt       vdd       vdd  sg13_lv_pmos w=1.6u l=2u ng=1
 
 * The replica step is 2 uA across XRSTEP. It is an I x R voltage on purpose, so
-* the step does not follow the supply as a divider tap would. 51 um sets the
-* step to 0.4 mV at the macro input.
-XRSTEP    high      low       vss  rppd w=1u l=51u b=0
+* the step does not follow the supply as a divider tap would. 72 um sets the
+* step to about 0.37 mV at the macro input with the cascoded 10 uA of ibt.
+XRSTEP    high      low       vss  rppd w=1u l=72u b=0
 * common level about 0.2 V, which leaves the tail 0.2 V at 1.08 V
 XRBASE1   low       base1     vss  rppd w=1u l=56u b=0
 XRBASE2   base1     base2     vss  rppd w=1u l=56u b=0
