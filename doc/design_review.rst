@@ -13,11 +13,13 @@ The plan of the macro was read against its requirements before any circuit
 was drawn, and each finding was worked through as a concrete case at the
 corner where it fails. A second reading of the plan added three cases on the
 trim reference, the switching order of the top-plate switch and the output
-timing. Each finding is kept below with its failing case, its severity, the fix
-that was adopted or the reason for none, and the test or run that covers it.
-Figures name the run that produced them. A run named ``sim BENCH CORNER`` is
-``signoff sim signoff/moorgainstage.toml BENCH --corner CORNER`` on the
-schematic netlist.
+timing. A third reading covered the drawn core and the model, and the cases
+met while the corners were closed are kept beside them. Each finding is kept
+below with its failing case, its severity, the fix that was adopted or the
+reason for none, and the test or run that covers it. Figures name the run that
+produced them. A run named ``sim BENCH CORNER`` is ``signoff sim
+signoff/moorgainstage.toml BENCH --corner CORNER``, on the schematic netlist
+before the core was drawn and on the extracted core after.
 
 2 Findings of the first review
 ==============================
@@ -76,9 +78,9 @@ The findings of the first review are listed in the following table.
        noise below 10 kHz that the sampled circuit never sees.
      - Sim loop at all corners: at most 0.14 mV, and 0.23 mV with gates
        four times wider. Sim noise tt at 125 C: 0.39 mV. Sim loop ss_cold at code 31: 0.012 mV.
-       The held operating point of the noise bench does not converge at
-       ss_cold at -40 C with code 31 or 32, and that case stands on the
-       pending list (noise_op_ss_cold).
+       The held operating point of the noise bench at ss_cold at -40 C
+       first failed to converge, and converges with starting guesses from
+       the transient (case C-3).
    * - DR-4
      - A fixed unit current gives a trim step that follows 1/gm1, so a die
        trimmed at 27 C reads 1.3 to 1.5 mV at 125 C.
@@ -89,8 +91,9 @@ The findings of the first review are listed in the following table.
        that is cut short (pytest cases with planted breakpoints).
      - The trim bench prints the step at -40, 27 and 125 C. In the
        sign-off run of commit c646603 the step falls at 125 C in every one
-       of the 12 samples, by 11.0 to 20.4 % against the 10 % target. Still
-       open and listed as trim_step_spread. offset_hot is met at 0.44 mV.
+       of the 12 samples, by 11.0 to 20.4 % against the 10 % target. With
+       the replica bulk at vdd (case C-2) the step moves by at most
+       6.47 % in the sign-off run of commit 0a40a35, and offset_hot reads 0.493 mV.
    * - DR-5
      - 2 kOhm in-loop gates, a 100 uA tail and 55 degrees leave no settling
        margin at ss_hot.
@@ -112,9 +115,9 @@ The findings of the first review are listed in the following table.
      - Chord gain of at least 70 dB at every corner (rows chord_gain_pos
        and chord_gain_neg).
      - Sim ota_dc: 74.5 dB at tt, 76.1 dB at ss_cold, 68.9 dB at ss_hot and
-       70.8 dB at ff_hot. ss_hot misses by 1.1 dB and is listed. In the
-       sign-off run of commit c646603 gain_error reads -0.147 % at ss_hot
-       against 0.3 %.
+       70.8 dB at ff_hot. ss_hot missed by 1.1 dB. With the second stage
+       at 0.7 um (case C-1) it reads 70.6 dB in the sign-off run of commit 0a40a35, where gain_error
+       reads -0.144 % (ss_hot, 3 sigma of 10 samples) against 0.3 %.
    * - DR-7
      - The CPU budget rested on no measured run and undercounted the trim.
      - risks the CI time
@@ -148,7 +151,10 @@ The cases of the second review are listed in the following table.
        27 C code at 1.08 and 1.32 V (row offset_supply).
      - In the sign-off run of commit c646603 the offset of the 12 samples
        moved by at most 0.11 mV between 1.2 V and either end, and
-       offset_supply reads 0.44 mV.
+       offset_supply reads 0.44 mV. On another set of dice it later read
+       -0.635 mV (sign-off run of commit dca7349), because the 10 uA that
+       feeds the trim DAC grew with vdd. With that mirror cascoded (failure
+       note 1.15) it reads 0.402 mV in the sign-off run of commit 0a40a35.
    * - R2-2
      - With a 0.3 ns lead and 1 ns edges at ff_hot the input NMOS turns off
        before the top-plate switch, so bottom-plate sampling is lost.
@@ -185,70 +191,285 @@ common-mode loops, their start from discharged capacitors, the overdrive of
 the vcmi switch at ss_cold, and the power budget. The startup bench covers the
 start from discharged capacitors at every corner.
 
-5 Run times
-===========
+5 Findings of the review of the drawn core and the model
+========================================================
 
-The CPU time of each bench was taken from one run at the typical corner on
-one core per ngspice process, with other simulations sharing the machine, so
-the times are upper bounds. The table below gives the time of one run and the
-number of runs in a whole sign-off.
+The plan was read again once the core was to be drawn and the model built.
+The findings are listed in the following table.
 
 .. list-table::
    :header-rows: 1
-   :widths: 15 15 15 15 40
+   :widths: 8 30 12 25 25
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test and result
+   * - DR-8
+     - Extraction splits each multi-finger device into its fingers, and a
+       whole-macro transient then costs about 2.6 times as much, which puts
+       CI past its time limit.
+     - risks the CI time
+     - The macro is signed off on the project's own extracted OTA, Magic's
+       netlist with the parallel fingers of each device merged into one
+       instance with their finger count and summed junction areas, every
+       extracted capacitor kept (``moorgainstage.fingers``, tested on a
+       small netlist of known answer). The sign-off matches it to the
+       schematic.
+     - One ramp at tt took 472 s of CPU on Magic's netlist (338 fingers),
+       154 s on the merged one (16 devices) and 188 s on the schematic, on a
+       loaded machine. In {RUN} a ramp took {RAMP} s per corner.
+   * - DR-9
+     - The noise bench read C1, C2 and the top-plate parasitic by instance
+       name, which drawing and extraction remove or rename.
+     - blocks noise
+     - The capacitances are read electrically in the same run, from opposite
+       1 MHz AC currents into the two top plates in the sample
+       configuration (failure note 2.10).
+     - In {RUN} the noise bench reads 2.00 pF of sampling capacitance and
+       304 fF of top-plate parasitic per side at tt, 2.20 pF and 294 fF at
+       the slow corners and 1.80 pF and 316 fF at ff_hot, on the extracted
+       array and OTA. The noise row reads {NOISE}.
+   * - DR-10
+     - model_match is met by the ideal stage, which lies within 0.66 mV of
+       the transistor ramp at tt, so a wrong fit passes it.
+     - blocks the model-moving fault
+     - A project row holds the fitted model to at most half of the ideal
+       stage's difference from the transistors at every corner, and a
+       second one uses the model for the settling error at 10 MS/s.
+     - {DR10}
+   * - DR-11
+     - The Miller capacitors were 32 um squares, and the kit's cap_cmim
+       generator draws at most 30 um a side.
+     - blocks the OTA's LVS
+     - Each is two units that the generator draws, now 24.2 um squares
+       (failure notes 1.11 and 1.13).
+     - The drawn OTA is DRC- and LVS-clean in {RUN}, and its block row
+       pm_ota reads {PMOTA} on the extracted OTA loaded as in the macro.
+   * - DR-12
+     - Five trim codes in one settle run take about 50 minutes at ss_cold
+       on the extracted core, past the bench's 30-minute limit.
+     - blocks settling at ss_cold
+     - The settling row runs code 32 alone, and codes 0, 24, 40 and 63 each
+       run on their own under the project row settling_codes.
+     - In {RUN} one settle run took {SETTLE} s and one settle_codes run
+       {CODES} s on average (section 8).
+
+6 Corner closure and the drawn core
+===================================
+
+The cases met while the corners were closed and the core was drawn are
+listed in the following table, each with its repair and the run that covers
+it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 30 12 25 25
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test and result
+   * - C-1
+     - The chord gain read 68.9 dB at ss_hot against the project's 70 dB,
+       from the output conductance of a 0.25 um second-stage NMOS.
+     - costs gain margin
+     - Second-stage NMOS at 0.7 um, load replica and nulling resistor
+       retuned (failure notes 1.7 to 1.9).
+     - Rows chord_gain_pos and chord_gain_neg: {CHORD} at ss_hot in {RUN}.
+   * - C-2
+     - The trim step fell by 11 to 20 % at 125 C, because the gm replica had
+       its bulk on its own source and left saturation there.
+     - blocks trim_step_spread
+     - Replica bulk at vdd, as the input pair's (failure note 1.10).
+     - Row trim_step_spread: {SPREAD} in {RUN}.
+   * - C-3
+     - The held operating point of the noise bench did not converge at
+       ss_cold at -40 C.
+     - blocks the DR-3 case there
+     - Starting guesses from the end of the transient, as the loop bench
+       takes them.
+     - Sim noise ss_cold at -40 C converged 0.48 mV from the transient and
+       read 127 uV.
+   * - C-4
+     - The first-stage CMFB loop read about 33 dB of return ratio at 180
+       degrees from 10 to 300 kHz in the loop bench, with a hold servo on
+       its control node.
+     - could hide a conditionally stable loop
+     - A transient kick decides it: 0.5 V through 150 fF onto both
+       first-stage outputs 25 ns into p2, with no servo (bench kick).
+     - Rows cmfb1_kick and cmfb1_kick_later: {KICK} in {RUN}, with no growth
+       one and two periods on.
+   * - C-5
+     - The crossings of the ranges were not run.
+     - can hide a miss
+     - ``make crossings`` runs ramp, settle, loop and startup at ss -40 C
+       1.32 V, ff 125 C 1.08 V with slow passives, ff -40 C 1.32 V, and ss
+       125 C 1.32 V with fast passives, and writes doc/crossings.rst.
+     - The first run missed startup at ff -40 C 1.32 V (-24.4 mV), which led
+       to failure note 1.12 and the project row startup_cold_high. The
+       recorded run meets every row, pm_diff being closest at 58.6 degrees
+       (ss 125 C 1.32 V).
+   * - C-6
+     - The sign-off took up to 206 CPU minutes and 27 minutes on 8 cores.
+     - risks the CI time
+     - Warm-up periods of gain and settle cut, each against its long form
+       once, settle split by code, merged extracted OTA (section 8).
+     - {RUNTIME}
+   * - C-7
+     - The output common mode had no row and read up to +19.9 mV at ss_hot.
+     - costs output headroom
+     - Project row output_cm, at most 20 mV (mean plus 3 sigma of the gain
+       bench's 10 samples), and the replicas of failure notes 1.8, 1.12 and
+       1.14.
+     - Row output_cm: {OUTCM} in {RUN}.
+   * - C-8
+     - Undrawn blocks carried no load on their long wires.
+     - costs margin unseen
+     - Estimated loads at the top level for each clock phase, the bottom
+       plates and the outputs, marked as estimates.
+     - Carried by every macro bench.
+   * - C-9
+     - ``make sim`` printed every internal measure.
+     - usability
+     - It prints the rows' figures with names and units, each marked
+       schematic or extracted.
+     - pytest case on a recorded run.
+   * - C-10
+     - A slip in a circuit file must be caught.
+     - test coverage
+     - Fault replica_width (a first-stage target replica ten times too
+       wide) and layout fault cmfb_vnom_strap (the vnom strap of the CMFB
+       cell drawn to vref).
+     - {FAULTS}
+
+7 Model and logic
+=================
+
+The cases of the model and the trim controller are listed in the following
+table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 30 12 25 25
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test and result
+   * - M-1
+     - A fit that is wrong by a factor of 2 or a sign must fail.
+     - test coverage
+     - pytest cases fit a synthetic macro with a set gain error, offset,
+       cubic term and time constant back, and garbled or missing bench
+       output fails.
+     - 39 cases pass in the sign-off run of commit 0a40a35.
+   * - M-2
+     - A slip that slows the loop leaves the 5 MS/s rows met.
+     - test coverage
+     - Fault tail_mirror (the NMOS mirror that feeds the PMOS bias diode at
+       half its width), aimed at the project row model_settle10.
+     - tail_mirror: pass, caught by spec:model_settle10: 1.76103 % (at most 0.05) at ss_hot; 4 values from 0.1169 to 1.761, 4 outside
+   * - L-1
+     - A search that stops below the zero crossing, or an unknown output
+       after reset, must fail.
+     - test coverage
+     - Self-checking testbench over 102 dies in both transfer senses, Icarus
+       reset test, and fault trim_sar_neighbour (the neighbour compare
+       keeping the larger residual).
+     - trim_sar_neighbour: pass, caught by spec:logic_bench: 74 (at most 0) at tt
+
+8 Run times
+===========
+
+The wall time of each bench run in the sign-off run of commit 0a40a35 is listed in the following
+table. Each run is one ngspice process on one core, so the wall time is close
+to its CPU time. 
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 15 10 15
 
    * - Bench
-     - CPU per run (s)
+     - Per run (s)
      - Runs
-     - CPU in all (min)
-     - Run that gave the time
-   * - ramp
-     - 150
-     - 4
-     - 10
-     - sim ramp tt
-   * - settle
-     - 553
-     - 4
-     - 37
-     - sim settle tt (five trim codes)
-   * - settle10
-     - 120
+     - In all (min)
+   * - flow
+     - 201
      - 1
-     - 2
-     - sim settle10 tt
+     - 3.3
    * - gain
-     - 118
+     - 97
      - 40
+     - 64.8
+   * - kick
      - 79
-     - sim gain tt (10 samples)
-   * - noise
-     - 130
      - 4
-     - 9
-     - sim noise tt at 125 C
+     - 5.2
+   * - logic
+     - 2
+     - 1
+     - 0.0
    * - loop
-     - 104 to 218
+     - 75
      - 4
-     - 9
-     - sim loop, all corners (ss_cold is the slowest)
+     - 5.0
+   * - model
+     - 134
+     - 4
+     - 8.9
+   * - model_rate
+     - 10
+     - 4
+     - 0.6
+   * - noise
+     - 178
+     - 4
+     - 11.9
+   * - ota_dc
+     - 1
+     - 4
+     - 0.1
+   * - ramp
+     - 164
+     - 4
+     - 10.9
+   * - settle
+     - 84
+     - 4
+     - 5.6
+   * - settle10
+     - 85
+     - 1
+     - 1.4
+   * - settle_codes
+     - 93
+     - 16
+     - 24.7
    * - startup
-     - 86
+     - 101
+     - 5
+     - 8.5
+   * - switches
+     - 0
      - 4
-     - 6
-     - sim startup tt
+     - 0.0
    * - trim
-     - 285
+     - 292
      - 12
-     - 57
-     - sim trim tt (2 samples)
-   * - switches, ota_dc
-     - under 5
-     - 8
-     - under 1
-     - sim switches, sim ota_dc
+     - 58.4
 
-The sum is about 3.5 hours of CPU. The sign-off run of ``make check`` on
-commit c646603 took 27 minutes on 8 cores and 206 minutes of CPU, which puts a
-2-core machine at about 105 minutes, close to the two-hour limit of CI. The
-gain and trim benches take more than half of it.
+The runs of the macro's configuration sum to 209 minutes.
+
+Each shortened bench was compared once with its long form at one corner. The
+gain bench with 21 warm-up periods read -0.0540 to -0.0406 % of gain error
+and -2.9 to 11.4 mV of output common mode on two samples at ss_cold, against
+-0.0537 to -0.0405 % and -5.0 to 9.3 mV with 31 periods, at 193 s of CPU
+against 277 s. The settle bench with 19 warm-up periods read 0.00292 %
+against 0.00304 % with 31 at ss_cold, at 90 s against 139 s. The trim run
+with two settling periods after each code change read the same code and
+residuals within 0.002 mV on a tt die as with three, and its step spread
+2.17 % against 2.06 %, at 188 s of CPU against 226 s.

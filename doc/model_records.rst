@@ -17,7 +17,7 @@ figure here comes from the model. A record that has not been run has no section.
 1 Full-scale linearity
 ----------------------
 
-Run of ``make model-linearity`` on commit c8ac898 with uncommitted changes,
+Run of ``make model-linearity`` on commit 0a40a35 with uncommitted changes,
 2026-12-25, exit status 0: 4 of 4 corners fitted, 0 missed.
 
 A ramp of 1024 points from -0.25 to +0.25 V goes through the model at 5 MS/s.
@@ -29,17 +29,17 @@ The results are listed in the following table.
 =======  ========  =========  ===================  ==============  ======
 Corner   INL (mV)  INL (LSB)  From 2 x input (mV)  Gain error (%)  Status
 =======  ========  =========  ===================  ==============  ======
-tt       0.0027    0.0028     0.5579               -0.0363         met
-ss_cold  0.0027    0.0028     0.5217               -0.0311         met
-ss_hot   0.0112    0.0115     0.7195               -0.0643         met
-ff_hot   0.0044    0.0045     0.6603               -0.0531         met
+tt       0.0027    0.0028     0.6834               -0.0363         met
+ss_cold  0.0027    0.0028     0.6516               -0.0311         met
+ss_hot   0.0112    0.0115     0.8435               -0.0643         met
+ff_hot   0.0044    0.0045     0.7753               -0.0531         met
 =======  ========  =========  ===================  ==============  ======
 
 .. record spectrum
 2 Spectrum near half the sample rate
 ------------------------------------
 
-Run of ``make model-spectrum`` on commit c8ac898 with uncommitted changes,
+Run of ``make model-spectrum`` on commit 0a40a35 with uncommitted changes,
 2026-12-25, exit status 0: 4 of 4 corners fitted, 0 missed.
 
 A coherent full-scale sine of 8191 cycles in 16384 samples at 5 MS/s, just
@@ -61,7 +61,7 @@ ff_hot   105.18     8189                met
 3 Settling error against sample rate
 ------------------------------------
 
-Run of ``make model-rate`` on commit c8ac898 with uncommitted changes,
+Run of ``make model-rate`` on commit 0a40a35 with uncommitted changes,
 2026-12-25, exit status 0: 4 of 4 corners fitted, 0 missed.
 
 The settling error of a full-scale step at the end of the amplify phase, in %
@@ -73,8 +73,8 @@ The results are listed in the following table.
 =======  ========  ========  ========  =========  ========  =========  ========  ===========  ======
 Corner   5 MS/s    7.5 MS/s  10 MS/s   12.5 MS/s  15 MS/s   17.5 MS/s  20 MS/s   Fastest met  Status
 =======  ========  ========  ========  =========  ========  =========  ========  ===========  ======
-tt       1.22e-13  4.39e-12  1.31e-09  3.46e-06   8.38e-05  1.70e-04   6.58e-03  20           met
-ss_cold  2.83e-13  1.31e-10  2.19e-07  1.89e-05   3.68e-04  3.07e-03   1.51e-02  20           met
-ss_hot   1.72e-07  8.97e-05  1.58e-03  4.97e-02   1.26e-02  4.02e-01   1.08e+00  15           met
-ff_hot   9.25e-08  3.77e-05  4.35e-03  3.49e-02   3.82e-02  3.83e-01   2.98e-01  15           met
+tt       1.22e-13  4.48e-12  1.85e-09  3.56e-06   8.59e-05  1.63e-04   6.66e-03  20           met
+ss_cold  2.83e-13  1.26e-10  2.13e-07  1.85e-05   3.62e-04  3.03e-03   1.49e-02  20           met
+ss_hot   1.73e-07  9.02e-05  1.59e-03  4.97e-02   1.27e-02  4.02e-01   1.08e+00  15           met
+ff_hot   9.26e-08  3.80e-05  4.34e-03  3.48e-02   3.80e-02  3.83e-01   2.99e-01  15           met
 =======  ========  ========  ========  =========  ========  =========  ========  ===========  ======

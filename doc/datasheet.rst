@@ -1,0 +1,270 @@
+.. ---------------------------------------------------------------------------
+.. datasheet.rst  moorgainstage datasheet
+.. ---------------------------------------------------------------------------
+
+=========================================================
+moorgainstage: switched-capacitor gain-of-2 stage, SG13G2
+=========================================================
+
+1 Design
+========
+
+moorgainstage is a fully differential switched-capacitor sample-and-amplify
+stage with a gain of 2, a hard analog macro for IHP SG13G2 that drives a
+10-bit SAR ADC at 5 MS/s. Each side samples the input on the bottom plates of
+two 1 pF cap_cmim units (C1 and C2) and amplifies by flipping C2 around the
+OTA, so the gain is (C1 + C2)/C2 and does not depend on the top-plate
+parasitic. The top plates are released on an advanced phase p1a before the
+input gates open, so the signal-dependent charge of the input gates is not
+sampled. The OTA is a PMOS-input folded cascode with a common-source second
+stage and Miller compensation, and both stages have switched-capacitor
+common-mode feedback. A 6-bit current DAC on trim[5:0] trims the input
+offset, and a successive-approximation controller (trim_sar) sets the code in
+production.
+
+The OTA, the two CMFB cells and the capacitor array are drawn. The clock
+generator, the switches, the bias block, the references and the trim DAC are
+hand-written SPICE subcircuits, simulated with junction areas and estimated
+wire loads. Every figure of this datasheet names the run that made it. The
+sign-off figures come from the sign-off run of commit 0a40a35, a run of ``make check`` on a clean clone
+with the extracted OTA, CMFB cells and capacitor array.
+
+2 Pins and timing
+=================
+
+The pins of the macro are listed in the following table.
+
+============== ========= ==============================================================
+Pin            Direction Description
+============== ========= ==============================================================
+vdd, vss       supply    1.08 to 1.32 V
+vinp, vinn     input     0.5 Vpp differential, common mode vdd/2, through 100 Ohm or less
+voutp, voutn   output    1.0 Vpp differential into 1 pF per side, common mode vdd/2
+clk            input     5 MHz, 50 % duty cycle, CMOS levels
+ibias          input     10 uA sunk by the macro
+trim5 to trim0 input     static trim code, CMOS levels, mid code 32 after reset
+============== ========= ==============================================================
+
+clk high is the sample phase p1 and clk low the amplify phase p2. The output
+is valid at the end of p2, which is the rising edge of clk, and the ADC must
+sample on that edge. The timing figures are listed in the following table
+(the sign-off run of commit 0a40a35, worst of the four corners).
+
+=========================================== ========= ============ ======
+Parameter                                   Limit     Worst figure Corner
+=========================================== ========= ============ ======
+p1a below vcmi before p1 or p1b moves 10 %  >= 0 ns   0.679 ns     ff_hot
+output held after the rising clk edge       >= 1.0 ns 1.66 ns      ff_hot
+=========================================== ========= ============ ======
+
+3 Operating range
+=================
+
+The macro is specified over the range of the following table. Sign-off runs
+the four corners of section 4, and the crossings of the ranges outside them
+are recorded in doc/crossings.rst.
+
+=========================== ========================
+Parameter                   Range
+=========================== ========================
+supply vdd                  1.08 to 1.32 V
+temperature                 -40 to 125 C
+sample rate                 5 MS/s
+load                        1 pF per side
+bias current                10 uA
+=========================== ========================
+
+4 Performance
+=============
+
+Sign-off runs every row at the four corners of the following table. A
+mismatch row takes the mean plus or minus 3 sigma of its samples, and any
+other row the worst of the corners.
+
+======== ======= ====== =========== ========
+Corner   Process vdd    Temperature Passives
+======== ======= ====== =========== ========
+tt       tt      1.20 V 27 C        typical
+ss_cold  ss      1.08 V -40 C       wcs
+ss_hot   ss      1.08 V 125 C       wcs
+ff_hot   ff      1.32 V 125 C       bcs
+======== ======= ====== =========== ========
+
+Every row of the specification, the project's own rows and the rows of the
+drawn blocks are listed in the following table with the worst figure and where
+it was found. "extracted core" means the whole macro with the drawn blocks
+from their extracted layouts and the other blocks from their schematics,
+"extracted block" a drawn block on its own, "model" a figure of the
+error-and-noise model fitted at that corner.
+
+.. include:: results.rst
+
+Every row of the table is met, and signoff/pending is empty.
+
+The stretch row settling_10msps is met on the transistors at tt, and the model
+meets 0.05 % at 10 MS/s at every corner (row model_settle10).
+
+5 Offset and trim
+=================
+
+The untrimmed input offset reads -2.74 mV (3 sigma of 12 mismatch
+samples at tt, the sign-off run of commit 0a40a35). The trim DAC steers 63 unit currents between the two
+folding nodes, and its unit current comes from a gm replica of the input pair
+driven by an ibias current in an rppd resistor, so the input-referred step
+follows the pair over temperature and not the supply. The step is about
+0.37 mV at the input, the code range 0 to 63 covers about plus or minus
+11.5 mV, and reset puts code 32 on the pins.
+
+The production trim runs at 27 C with the inputs shorted. The search sets
+each bit from the MSB down by the sign of the averaged output offset and ends
+by comparing the final code with its upper neighbour, keeping the smaller
+residual. Because one step at the output (0.8 mV) is smaller than one ADC LSB
+(0.98 mV), each decision averages 64 conversions with the stage's own noise
+as dither. The trim figures are listed in the following table (the sign-off run of commit 0a40a35,
+12 mismatch samples at tt).
+
+===================================== ============ ==============
+Figure                                Limit        Worst figure
+===================================== ============ ==============
+residual at 27 C, 3 sigma             0.5 mV       0.324 mV
+residual at -40 C, every sample       1.5 mV       0.278 mV
+residual at 125 C, every sample       1.5 mV       0.493 mV
+residual at 1.08 and 1.32 V, 3 sigma  0.5 mV       0.402 mV
+step change at -40 and 125 C          10 %         6.47 %
+===================================== ============ ==============
+
+The 10 uA that feeds the trim DAC is cascoded, so the step does not grow with
+the supply, and a code found at 1.2 V holds at 1.08 and 1.32 V. The residuals
+of each die are plotted below.
+
+.. image:: plots/trim_residuals.png
+
+The controller trim_sar (rtl/trim_sar.sv) runs the same search from a start
+pulse. Its ports are listed in the following table.
+
+=========== ========= =================================================
+Port        Direction Description
+=========== ========= =================================================
+clk         input     50 MHz
+rst_n       input     asynchronous reset, active low, puts code 32 on trim
+start       input     one-cycle pulse starts a search
+adc_valid   input     one-cycle pulse per ADC conversion
+adc_code    input     10-bit ADC code, 512 at zero differential output
+trim[5:0]   output    trim code of the macro
+busy        output    high during a search
+done        output    high from the end of a search until the next start
+=========== ========= =================================================
+
+The controller sums 64 conversions after 2 discarded ones for each decision,
+so a search takes 9 decisions of 66 conversions, about 120 us at 5 MS/s. Its
+testbench runs 102 dies from -13 to +13 mV in both transfer senses against a
+model of the stage that quantizes to 10 bits and adds 0.3 mV of output
+noise. The logic and flow figures are listed in the following table
+(the sign-off run of commit 0a40a35).
+
+======================================= ======== ============
+Figure                                  Limit    Result
+======================================= ======== ============
+failed checks of the testbench          0        0
+unknown outputs after reset (Icarus)    0        0
+setup slack, slow and fast, 5 % derate  >= 0 ns  12.8816 ns
+hold slack, slow and fast, 5 % derate   >= 0 ns  0.1146 ns
+routing and rule violations             0        0
+======================================= ======== ============
+
+The routed block goes through the PDK's stock OpenROAD flow at the slow
+(1.08 V, 125 C) and fast (1.32 V, -40 C) corners. It is not placed in the
+macro.
+
+6 Noise
+=======
+
+The noise is an estimate, because ngspice has no periodic noise analysis. The
+noise bench holds the macro in its sample and its amplify configuration,
+integrates the .noise density of each from 10 Hz, and adds the kT/C of the
+sampling capacitance, which it measures electrically in the same run. The
+figure is 151.1 uV at ff_hot at 125 input-referred against 180 uV (the sign-off run of commit 0a40a35). The
+amplify-phase output noise density at tt at 125 C is plotted below.
+
+.. image:: plots/noise_tt.png
+
+7 Dynamic behaviour
+===================
+
+The ramp through the whole macro at tt and its deviation from 2 x input are
+plotted below from the ramp samples of the sign-off run of commit 0a40a35. The settling, loop-gain and
+noise plots were written by doc/plots/curves.py from its own runs of those
+benches at tt on commit 0a40a35.
+
+.. image:: plots/ramp_tt.png
+
+A full-scale step settles as plotted below, and the settling error at the end
+of the amplify phase is 0.00363 % at ss_cold against 0.05 % (the sign-off run of commit 0a40a35).
+
+.. image:: plots/settle_tt.png
+
+The differential loop gain in the amplify configuration is plotted below. The
+phase margin is at least 61 deg (ff_hot) and that of the common-mode loops at least
+120.5 deg (ss_hot) (the sign-off run of commit 0a40a35).
+
+.. image:: plots/loop_tt.png
+
+8 Model
+=======
+
+The error-and-noise model (moorgainstage/model.py) gives the sampled output as
+2 x input x (1 + gain error) + offset + even and cubic terms, settled over the
+amplify phase by the slew limit and then a two-pole loop, with kT/C and the
+amplify-phase .noise density for the noise. Its parameters come from block
+benches at the same corner: the capacitor array, the OTA transfer, the trim
+DAC step, and the OTA in its amplify configuration (``make model`` prints
+them). The model figures are listed in the following table (the sign-off run of commit 0a40a35).
+
+======== ============= ============== =========== ========= ===========
+Corner   Model miss    Ideal miss     Ratio       SFDR      10 MS/s
+======== ============= ============== =========== ========= ===========
+tt       0.183 mV      0.583 mV       0.314       109.2 dB  1.8e-09 %
+ss_cold  0.163 mV      0.489 mV       0.332       109.3 dB  2.1e-07 %
+ss_hot   0.211 mV      0.737 mV       0.286       97.1 dB   0.0016 %
+ff_hot   0.232 mV      0.697 mV       0.333       105.2 dB  0.0043 %
+======== ============= ============== =========== ========= ===========
+
+The two-pole fit leaves out a slow tail of about 5 ns in the block step, so
+the model reads less settling error at 10 MS/s than the transistors (for
+example 1e-9 % against 0.00017 % at tt), both far inside 0.05 %. Records too
+long for CI, a 1024-point linearity sweep, a long spectrum near fs/2 and the
+settling against the sample rate from 5 to 20 MS/s, are in
+doc/model_records.rst.
+
+9 Layout
+========
+
+The drawn blocks are listed in the following table (the sign-off run of commit 0a40a35).
+
+=========== ============ =====================================================
+Block       Area         Matching
+=========== ============ =====================================================
+ota         26,515 um2   input pair as a common-centroid quad with dummies, sinks and second stage interdigitated
+cmfb        958 um2      one cell drawn once, used for both stages
+caparray    17,392 um2   C1P C2P over C2N C1N at the centre of a 4 x 4 array, twelve dummies on vss
+=========== ============ =====================================================
+
+Two rules of the PDK are measured by the project's own script
+(``python3 -m moorgainstage.rules``) on the GDS built in the sign-off run of
+commit 0a40a35, as margins. The results are listed in the following table.
+
+=========== ============================= ===================================
+Block       LU.b, farthest N+ from a tie  Smallest margin beside a wide line
+=========== ============================= ===================================
+ota         6.54 um, margin 13.46 um      0.36 um (Metal4)
+cmfb        2.45 um, margin 17.55 um      0.16 um (Metal5)
+caparray    no N+ area                    0.80 um (Metal5, 10 um lines)
+=========== ============================= ===================================
+
+The three blocks are shown below, rendered by KLayout from the built GDS.
+
+.. image:: plots/layout_ota.png
+
+.. image:: plots/layout_cmfb.png
+
+.. image:: plots/layout_caparray.png
