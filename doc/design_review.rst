@@ -292,7 +292,8 @@ it.
      - Starting guesses from the end of the transient, as the loop bench
        takes them.
      - Sim noise ss_cold at -40 C converged 0.48 mV from the transient and
-       read 127 uV.
+       read 127 uV, on the schematic before the core was drawn. The run was
+       not repeated on the extracted core.
    * - C-4
      - The first-stage CMFB loop read about 33 dB of return ratio at 180
        degrees from 10 to 300 kHz in the loop bench, with a hold servo on
@@ -310,7 +311,7 @@ it.
        125 C 1.32 V with fast passives, and writes doc/crossings.rst.
      - The first run missed startup at ff -40 C 1.32 V (-24.4 mV), which led
        to failure note 1.12 and the project row startup_cold_high. The
-       recorded run meets every row, pm_diff being closest at 58.6 degrees
+       recorded run (commit 0a40a35) meets every row, pm_diff being closest at 59.0 degrees
        (ss 125 C 1.32 V).
    * - C-6
      - The sign-off took up to 206 CPU minutes and 27 minutes on 8 cores.
