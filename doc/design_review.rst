@@ -311,7 +311,8 @@ it.
        125 C 1.32 V with fast passives, and writes doc/crossings.rst.
      - The first run missed startup at ff -40 C 1.32 V (-24.4 mV), which led
        to failure note 1.12 and the project row startup_cold_high. The
-       recorded run (commit 0a40a35) meets every row, pm_diff being closest at 59.0 degrees
+       recorded run (commit 2ddfe25, whose circuits are those of
+       0a40a35) meets every row, pm_diff being closest at 59.0 degrees
        (ss 125 C 1.32 V).
    * - C-6
      - The sign-off took up to 206 CPU minutes and 27 minutes on 8 cores.
