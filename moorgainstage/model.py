@@ -13,6 +13,7 @@ NOMINAL_GAIN = 2.0
 FULL_SCALE = 1.0                 # V, differential output peak to peak
 FULL_STEP = 0.5                  # V, differential output step from the p1 reset
 PERIOD = 200e-9                  # s, 5 MS/s
+FAST_PERIOD = 100e-9             # s, 10 MS/s
 
 # The non-overlap gap and the clock delay take 3 ns of the half period before
 # the amplify phase starts (moorgainstage architecture, section 3, settling).

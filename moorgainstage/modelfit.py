@@ -15,6 +15,7 @@ import numpy as np
 from scipy.optimize import least_squares
 
 from . import model
+from .crossings import value as _toml
 from .simcli import corner_from_arguments
 
 ROOT   = Path(__file__).resolve().parent.parent
@@ -292,22 +293,14 @@ def derived(params, temp):
         "noise_sample_uvrms": sampling * 1e6,
         "noise_amplify_uvrms": amplify * 1e6,
         "noise_uvrms": total * 1e6,
+        "settle5_error_pct": model.settle_error_pct(params, model.PERIOD),
+        "settle10_error_pct": model.settle_error_pct(params, model.FAST_PERIOD),
     }
 
 
 # ---------------------------------------------------------------------------
 # make model
 # ---------------------------------------------------------------------------
-
-def _toml(item):
-    if isinstance(item, str):
-        return '"' + item.replace("\\", "\\\\").replace('"', '\\"') + '"'
-    if isinstance(item, list):
-        return "[" + ", ".join(_toml(value) for value in item) + "]"
-    if isinstance(item, dict):
-        return "{ " + ", ".join(f"{key} = {_toml(value)}" for key, value in item.items()) + " }"
-    return repr(item)
-
 
 def write_config(path):
     """Configuration with the locked corners, the project's cells and the fit as a bench."""

@@ -22,7 +22,6 @@ RAMP_WARM = 15
 SINE_SAMPLES = 1024
 SINE_CYCLES = 79
 FULL_SCALE_INPUT = 0.25          # V, differential input amplitude
-FAST_PERIOD = 100e-9             # s, 10 MS/s
 
 
 def ramp_samples(path):
@@ -63,26 +62,6 @@ def main():
         print(f"model: sign-off environment incomplete: {error}", file=sys.stderr)
         return 1
 
-    rate_only = "--rate" in sys.argv[1:]
-
-    # The rate bench fits alone, so a fault aimed at the 10 MS/s row reruns
-    # the block benches and not the whole-macro ramp.
-    if rate_only:
-        try:
-            params, checks = fit_corner(folder, header, netlist)
-            figures = dict(params)
-            figures.update(checks)
-            figures["settle10_error_pct"] = model.settle_error_pct(params, FAST_PERIOD)
-            figures["settle5_error_pct"] = model.settle_error_pct(params, model.PERIOD)
-        except (BenchError, model.ModelError) as error:
-            print(f"model: {error}", file=sys.stderr)
-            return 1
-        print(f"corner {corner} at {temp:g} C, model fitted from {', '.join(name for name, _ in BENCHES)}; "
-              "the settling figures come from the model")
-        for name, value in figures.items():
-            print(f"{name} = {value:.6g}")
-        return 0
-
     try:
         params, checks = fit_corner(folder, header, netlist)
         (folder / "ramp_samples.txt").unlink(missing_ok=True)
@@ -90,7 +69,6 @@ def main():
         vin, vout = ramp_samples(folder / "ramp_samples.txt")
         model_error, ideal_error = compare(params, vin, vout)
         spectrum = sine_sfdr(params)
-        settle10 = model.settle_error_pct(params, FAST_PERIOD)
     except (BenchError, MeasurementError, model.ModelError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
@@ -112,8 +90,6 @@ def main():
         "ideal_error_mv": ideal_error * 1e3,
         "match_ratio": model_error / ideal_error,
         "sfdr_db": spectrum,
-        "settle10_error_pct": settle10,
-        "settle5_error_pct": model.settle_error_pct(params, model.PERIOD),
     })
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
