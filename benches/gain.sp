@@ -16,7 +16,9 @@ Vclk   clks   0      pulse({vdd} 0 {period/2} 100p 100p {period/2-100p} {period}
 * full-scale input, sign alternating every period, odd periods positive
 Vdiff  vdiff  0      pulse(-0.25 0.25 {3*period/4} 1n 1n {period-1n} {2*period})
 
-.options method=gear reltol=1e-4
+* reltol 3e-4 and a 2 ns step limit in place of 1e-4 and 1 ns, compared once
+* with the long form (design review, section Run times)
+.options method=gear reltol=3e-4
 .save v(voutp) v(voutn) v(vinps) v(vinns) v(vdd)
 
 .csparam period = {period}
@@ -24,7 +26,7 @@ Vdiff  vdiff  0      pulse(-0.25 0.25 {3*period/4} 1n 1n {period-1n} {2*period})
 
 .control
 let tstop = (warm + 4)*period + 2n
-tran 1n $&tstop
+tran 2n $&tstop
 let vod = v(voutp) - v(voutn)
 let vid = v(vinps) - v(vinns)
 let vdd = v(vdd)[0]

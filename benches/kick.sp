@@ -22,7 +22,9 @@ Vkick  kick   0      pwl(0 0 {tkick} 0 {tkick+1n} 0.5)
 XCKP   xdut.o1p kick cap_cmim w=10u l=10u
 XCKN   xdut.o1n kick cap_cmim w=10u l=10u
 
-.options method=gear reltol=1e-4
+* reltol 3e-4 and a 2 ns step limit in place of 1e-4 and 1 ns, compared once
+* with the long form (design review, section Run times)
+.options method=gear reltol=3e-4
 .save v(xdut.o1p) v(xdut.o1n) v(voutp) v(voutn)
 
 .csparam period = {period}
@@ -31,7 +33,7 @@ XCKN   xdut.o1n kick cap_cmim w=10u l=10u
 
 .control
 let tstop = (warm + 3)*period + 2n
-tran 1n $&tstop
+tran 2n $&tstop
 let cm1 = (v(xdut.o1p) + v(xdut.o1n))/2
 let cmout = (v(voutp) + v(voutn))/2
 

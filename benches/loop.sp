@@ -156,7 +156,9 @@ Bhctrl1  sctrl1  0  v = 0.25*(v(xdut.o1p) + v(xdut.o1n))
 + v(xdut.foldn)={guess_foldn} v(xdut.cm1)={guess_cm1} v(xdut.cm2)={guess_cm2}
 + v(xdut.ctrl1)={guess_ctrl1} v(xdut.ctrl2)={guess_ctrl2}
 
-.options method=gear reltol=1e-4
+* reltol 3e-4 and a 2 ns step limit in place of 1e-4 and 1 ns, compared once
+* with the long form (design review, section Run times)
+.options method=gear reltol=3e-4
 .save v(voutp) v(voutn) v(vdd) v(xdut.p1a) v(xdut.p1) v(xdut.p1b) v(xdut.p2)
 + v(xdut.p2b) v(xdut.vocm) v(xdut.vcmi) v(xdut.ibt) v(xdut.btail)
 + v(xdut.bncas) v(xdut.bpcas) v(xdut.vrep) v(xdut.vnom1) v(xdut.vnom2)
@@ -185,7 +187,7 @@ end
 
 * ends three quarters into the p2 phase of the last period
 let tstop = (warm + 0.875)*period
-tran 1n $&tstop
+tran 2n $&tstop
 let last = length(time) - 1
 let end_voutp = v(voutp)[last]
 let end_voutn = v(voutn)[last]

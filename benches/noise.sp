@@ -74,8 +74,10 @@ Bholdtopn     holdtopn     0  V = v(leveltopn) - 0.5*v(feedback)*(v(voutp) - v(v
 Bholdcm1      holdcm1      0  V = v(levelcm1) + 500*(v(xdut.o1p) + v(xdut.o1n) - v(targeto1p) - v(targeto1n))
 Bholdcm2      holdcm2      0  V = v(levelcm2) + 500*(v(voutp) + v(voutn) - v(targetvoutp) - v(targetvoutn))
 
+* reltol 3e-4 and a 2 ns step limit in place of 1e-4 and 1 ns, compared once
+* with the long form (design review, section Run times)
 * ngspice 45 runs no .noise under KLU, so Sparse is selected in case KLU is set
-.options method=gear reltol=1e-4 sparse
+.options method=gear reltol=3e-4 sparse
 
 * .noise writes nothing unless its own vectors are saved as well
 .save v(vdd) v(voutp) v(voutn) v(xdut.o1p) v(xdut.o1n) v(xdut.topp) v(xdut.topn)
@@ -112,7 +114,8 @@ end
 * 30 periods, ending 1 ns before the clock edge that ends p2
 let tsample = 30.5*period - 1n
 let tamplify = 31*period - 1n
-tran 1n $&tamplify
+* 1 ns output grid for the levels below, steps of at most 2 ns
+tran 1n $&tamplify 0 2n
 
 * levels at the end of p1 and of p2, on a 1 ns grid
 let supply[0] = v(vdd)[0]

@@ -33,7 +33,9 @@ Vdiff  vdiff  0  pwl(0 -0.25
 + {tfirst+14*period} {-0.25+13*dv}  {tfirst+14*period+1n} {-0.25+14*dv}
 + {tfirst+15*period} {-0.25+14*dv}  {tfirst+15*period+1n} {-0.25+15*dv})
 
-.options method=gear reltol=1e-4
+* reltol 3e-4 and a 2 ns step limit in place of 1e-4 and 1 ns, compared once
+* with the long form (design review, section Run times)
+.options method=gear reltol=3e-4
 .save v(voutp) v(voutn) v(vinp) v(vinn) v(clk) v(xdut.p1a) v(xdut.p1) v(xdut.p1b)
 + v(xdut.vcmi) v(vdd) i(vdd)
 
@@ -42,7 +44,7 @@ Vdiff  vdiff  0  pwl(0 -0.25
 
 .control
 let tstop = (warm + 16)*period + 2n
-tran 1n $&tstop
+tran 2n $&tstop
 let vod = v(voutp) - v(voutn)
 let vid = v(vinp) - v(vinn)
 let vdd = v(vdd)[0]

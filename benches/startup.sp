@@ -15,13 +15,15 @@ Vshape shape  0      pulse(0 1 0 100p 100p {period/2-100p} {period})
 Bclk   clks   0      v = v(shape)*v(vdd)
 Vdiff  vdiff  0      0
 
-.options method=gear reltol=1e-4
+* reltol 3e-4 and a 2 ns step limit in place of 1e-4 and 1 ns, compared once
+* with the long form (design review, section Run times)
+.options method=gear reltol=3e-4
 .save v(voutp) v(voutn) v(vdd)
 
 .csparam period = {period}
 
 .control
-tran 1n 6.002u uic
+tran 2n 6.002u uic
 let vdd = v(vdd)[length(v(vdd)) - 1]
 
 * output common mode at the end of each p2 from 2 us on

@@ -19,5 +19,8 @@ Vdiff  vdiff  0  0
 Iwit   vdd    wit    1u
 XMWIT  wit    wit    0    0    sg13_lv_nmos w=1u l=1u
 
+* reltol 3e-4, and a 2 ns step limit in the trim run, in place of 1e-4 and
+* 1 ns, compared once with the long form (design review, section Run times)
+.options method=gear reltol=3e-4
 .save v(voutp) v(voutn) v(wit)
 .end

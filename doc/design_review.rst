@@ -475,3 +475,71 @@ against 0.00304 % with 31 at ss_cold, at 90 s against 139 s. The trim run
 with two settling periods after each code change read the same code and
 residuals within 0.002 mV on a tt die as with three, and its step spread
 2.17 % against 2.06 %, at 188 s of CPU against 226 s.
+
+The transient benches and the trim run were then moved from reltol 1e-4 and
+1 ns steps to reltol 3e-4 and steps of at most 2 ns (the noise bench keeps a
+1 ns output grid). Each was run once in both forms on one machine, one ngspice
+process per core, on the extracted OTA; the following table lists the figures
+of the long form, then of the short form, and the CPU time of each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 18 40 18
+
+   * - Bench
+     - Corner
+     - Figures, long and short
+     - CPU (s), long and short
+   * - gain
+     - tt, ss_cold, ss_hot, ff_hot, 2 samples each
+     - gain error within 0.0001 % and output common mode within 0.3 mV on
+       all eight samples (largest move ff_hot sample 1, -5.689 to -5.959 mV)
+     - 528.7, 329.1 (all eight)
+   * - settle
+     - ss_cold
+     - error 0.00363 %, 0.00363 %
+     - 76.6, 52.2
+   * - settle_codes
+     - ss_cold, code 63
+     - error 0.00401 %, 0.00403 %
+     - 77.2, 52.3
+   * - settle10
+     - tt
+     - error 0.00048 %, 0.00067 %
+     - 66.4, 49.7
+   * - ramp
+     - ss_hot
+     - largest error 0.3855 mV, 0.3864 mV; output hold 3.08 ns, 3.07 ns;
+       clock lead 1.101 ns, 1.104 ns; power 0.70301 mW, 0.70300 mW
+     - 129.8, 95.3
+   * - noise
+     - ff_hot at 125 C
+     - input-referred noise 151.1 uV, 151.1 uV
+     - 108.4, 78.7
+   * - model
+     - ss_hot
+     - model against transistors 0.2106 mV, 0.2116 mV; ratio to the ideal
+       stage 0.2858, 0.2872; SFDR 97.06 dB, 97.06 dB
+     - 89.1, 67.9
+   * - kick
+     - ss_cold
+     - recovery 0.936 %, 0.943 %; later 0.522 %, 0.511 %
+     - 68.1, 47.3
+   * - loop
+     - ff_hot
+     - differential phase margin 60.973 deg, 60.969 deg; common-mode
+       121.30 deg, 121.30 deg
+     - 56.9, 40.5
+   * - startup
+     - ff_hot at -40 C
+     - common-mode error 2.246 mV, 2.236 mV
+     - 80.6, 58.4
+   * - trim
+     - tt, 2 dice
+     - codes 27 and 28 in both; trimmed residuals, cold, hot and supply
+       offsets within 0.0002 mV; step spread 2.5618 to 4.2455 %, 2.5619 to
+       4.2455 %
+     - 395.4, 274.0
+
+The largest move is the settling error at 10 MS/s, 0.0002 % against a limit
+of 0.05 %. The short forms took 32 % less CPU in all.

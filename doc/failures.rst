@@ -295,6 +295,23 @@ instance with their finger count and summed junction areas and every
 extracted capacitor is kept (``moorgainstage.fingers``). The same ramp took
 154 s. All three times were taken on a loaded machine.
 
+2.12 Sign-off CPU over its budget
+--------------------------------
+
+The CI run of commit 0a40a35 passed, but its benches took 212 minutes of CPU
+against the 200 minutes that the whole CI may spend on sign-off. Most of it is
+whole-macro transients: 40 gain runs, 12 trim dice and 16 code runs of the
+settling bench. A gain run spends about nine tenths of its time loading the
+PSP matrix at some 15,000 accepted time points, and its warm-up is set by the
+11-period time constant of the common-mode reference and by the output
+common-mode loop, whose control node starts away from its settled level. An
+initial condition on that node did not shorten the warm-up, because it kicked
+the reference by 6 mV. The transient benches and the trim run now take
+reltol 3e-4 and steps of at most 2 ns in place of 1e-4 and 1 ns, about 30 %
+less CPU, each compared once with its long form (design review, section Run
+times). The same gain run took 66 s of CPU on one machine and 97 to 113 s in
+that CI run, so the budget also depends on the machine.
+
 3 Layout
 ========
 

@@ -115,7 +115,8 @@ class TrimBench:
         self.session.command("delete all")
         self.session.command(f"stop when time > {end + 0.1e-9:.6e}")
         if first:
-            self.session.command(f"tran 1n {LIMIT_PERIODS * PERIOD:.6e}")
+            # 2 ns steps in place of 1 ns, compared once (design review, Run times)
+            self.session.command(f"tran 2n {LIMIT_PERIODS * PERIOD:.6e}")
         else:
             self.session.command("resume")
         self.periods += periods

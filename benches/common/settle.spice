@@ -26,7 +26,9 @@ Vlong  clks   clkp   pwl(0 0
 * full-scale input, sign alternating every period, odd periods positive
 Vdiff  vdiff  0      pulse(-0.25 0.25 {3*period/4} 1n 1n {period-1n} {2*period})
 
-.options method=gear reltol=1e-4
+* reltol 3e-4 and a 2 ns step limit in place of 1e-4 and 1 ns, compared once
+* with the long form (design review, section Run times)
+.options method=gear reltol=3e-4
 .save v(voutp) v(voutn) v(xdut.o1p) v(xdut.o1n) v(vdd)
 
 .control
@@ -38,7 +40,7 @@ let tneglong = (warm + 5)*period
 let tposstart = (warm + 0.5)*period
 let tnegstart = (warm + 3.5)*period
 let tp1end = (warm + 3.5)*period - 1p
-tran 1n $&tstop
+tran 2n $&tstop
 let vod = v(voutp) - v(voutn)
 let vfirst = v(xdut.o1p) - v(xdut.o1n)
 
