@@ -26,7 +26,7 @@ The OTA, the two CMFB cells and the capacitor array are drawn. The clock
 generator, the switches, the bias block, the references and the trim DAC are
 hand-written SPICE subcircuits, simulated with junction areas and estimated
 wire loads. Every figure of this datasheet names the run that made it. The
-sign-off figures come from the sign-off run of commit 0a40a35, a run of ``make check`` on a clean clone
+sign-off figures come from the sign-off run of commit d2a3236, a run of ``make check`` on a clean clone
 with the extracted OTA, CMFB cells and capacitor array.
 
 2 Pins and timing
@@ -48,12 +48,12 @@ trim5 to trim0 input     static trim code, CMOS levels, mid code 32 after reset
 clk high is the sample phase p1 and clk low the amplify phase p2. The output
 is valid at the end of p2, which is the rising edge of clk, and the ADC must
 sample on that edge. The timing figures are listed in the following table
-(the sign-off run of commit 0a40a35, worst of the four corners).
+(the sign-off run of commit d2a3236, worst of the four corners).
 
 =========================================== ========= ============ ======
 Parameter                                   Limit     Worst figure Corner
 =========================================== ========= ============ ======
-p1a below vcmi before p1 or p1b moves 10 %  >= 0 ns   0.679 ns     ff_hot
+p1a below vcmi before p1 or p1b moves 10 %  >= 0 ns   0.682 ns     ff_hot
 output held after the rising clk edge       >= 1.0 ns 1.66 ns      ff_hot
 =========================================== ========= ============ ======
 
@@ -108,7 +108,7 @@ meets 0.05 % at 10 MS/s at every corner (row model_settle10).
 =================
 
 The untrimmed input offset reads -2.74 mV (3 sigma of 12 mismatch
-samples at tt, the sign-off run of commit 0a40a35). The trim DAC steers 63 unit currents between the two
+samples at tt, the sign-off run of commit d2a3236). The trim DAC steers 63 unit currents between the two
 folding nodes, and its unit current comes from a gm replica of the input pair
 driven by an ibias current in an rppd resistor, so the input-referred step
 follows the pair over temperature and not the supply. The step is about
@@ -120,7 +120,7 @@ each bit from the MSB down by the sign of the averaged output offset and ends
 by comparing the final code with its upper neighbour, keeping the smaller
 residual. Because one step at the output (0.8 mV) is smaller than one ADC LSB
 (0.98 mV), each decision averages 64 conversions with the stage's own noise
-as dither. The trim figures are listed in the following table (the sign-off run of commit 0a40a35,
+as dither. The trim figures are listed in the following table (the sign-off run of commit d2a3236,
 12 mismatch samples at tt).
 
 ===================================== ============ ==============
@@ -130,7 +130,7 @@ residual at 27 C, 3 sigma             0.5 mV       0.324 mV
 residual at -40 C, every sample       1.5 mV       0.278 mV
 residual at 125 C, every sample       1.5 mV       0.493 mV
 residual at 1.08 and 1.32 V, 3 sigma  0.5 mV       0.402 mV
-step change at -40 and 125 C          10 %         6.47 %
+step change at -40 and 125 C          10 %         6.46 %
 ===================================== ============ ==============
 
 The 10 uA that feeds the trim DAC is cascoded, so the step does not grow with
@@ -160,7 +160,7 @@ so a search takes 9 decisions of 66 conversions, about 120 us at 5 MS/s. Its
 testbench runs 102 dies from -13 to +13 mV in both transfer senses against a
 model of the stage that quantizes to 10 bits and adds 0.3 mV of output
 noise. The logic and flow figures are listed in the following table
-(the sign-off run of commit 0a40a35).
+(the sign-off run of commit d2a3236).
 
 ======================================= ======== ============
 Figure                                  Limit    Result
@@ -183,7 +183,7 @@ The noise is an estimate, because ngspice has no periodic noise analysis. The
 noise bench holds the macro in its sample and its amplify configuration,
 integrates the .noise density of each from 10 Hz, and adds the kT/C of the
 sampling capacitance, which it measures electrically in the same run. The
-figure is 151.1 uV at ff_hot at 125 input-referred against 180 uV (the sign-off run of commit 0a40a35). The
+figure is 151.1 uV at ff_hot at 125 input-referred against 180 uV (the sign-off run of commit d2a3236). The
 amplify-phase output noise density at tt at 125 C is plotted below.
 
 .. image:: plots/noise_tt.png
@@ -192,20 +192,20 @@ amplify-phase output noise density at tt at 125 C is plotted below.
 ===================
 
 The ramp through the whole macro at tt and its deviation from 2 x input are
-plotted below from the ramp samples of the sign-off run of commit 0a40a35. The settling, loop-gain and
+plotted below from the ramp samples of the sign-off run of commit d2a3236. The settling, loop-gain and
 noise plots were written by doc/plots/curves.py from its own runs of those
-benches at tt on commit 0a40a35.
+benches at tt on commit d2a3236.
 
 .. image:: plots/ramp_tt.png
 
 A full-scale step settles as plotted below, and the settling error at the end
-of the amplify phase is 0.00363 % at ss_cold against 0.05 % (the sign-off run of commit 0a40a35).
+of the amplify phase is 0.00363 % at ss_cold against 0.05 % (the sign-off run of commit d2a3236).
 
 .. image:: plots/settle_tt.png
 
 The differential loop gain in the amplify configuration is plotted below. The
 phase margin is at least 61 deg (ff_hot) and that of the common-mode loops at least
-120.5 deg (ss_hot) (the sign-off run of commit 0a40a35).
+120.5 deg (ss_hot) (the sign-off run of commit d2a3236).
 
 .. image:: plots/loop_tt.png
 
@@ -218,20 +218,20 @@ amplify phase by the slew limit and then a two-pole loop, with kT/C and the
 amplify-phase .noise density for the noise. Its parameters come from block
 benches at the same corner: the capacitor array, the OTA transfer, the trim
 DAC step, and the OTA in its amplify configuration (``make model`` prints
-them). The model figures are listed in the following table (the sign-off run of commit 0a40a35).
+them). The model figures are listed in the following table (the sign-off run of commit d2a3236).
 
 ======== ============= ============== =========== ========= ===========
 Corner   Model miss    Ideal miss     Ratio       SFDR      10 MS/s
 ======== ============= ============== =========== ========= ===========
-tt       0.183 mV      0.583 mV       0.314       109.2 dB  1.8e-09 %
+tt       0.184 mV      0.584 mV       0.316       109.2 dB  1.8e-09 %
 ss_cold  0.163 mV      0.489 mV       0.332       109.3 dB  2.1e-07 %
-ss_hot   0.211 mV      0.737 mV       0.286       97.1 dB   0.0016 %
-ff_hot   0.232 mV      0.697 mV       0.333       105.2 dB  0.0043 %
+ss_hot   0.212 mV      0.737 mV       0.287       97.1 dB   0.0016 %
+ff_hot   0.232 mV      0.696 mV       0.334       105.2 dB  0.0043 %
 ======== ============= ============== =========== ========= ===========
 
 The two-pole fit leaves out a slow tail of about 5 ns in the block step, so
 the model reads less settling error at 10 MS/s than the transistors (for
-example 1e-9 % against 0.00017 % at tt), both far inside 0.05 %. Records too
+example 1.8e-9 % against 0.00067 % at tt), both far inside 0.05 %. Records too
 long for CI, a 1024-point linearity sweep, a long spectrum near fs/2 and the
 settling against the sample rate from 5 to 20 MS/s, are in
 doc/model_records.rst.
@@ -239,7 +239,7 @@ doc/model_records.rst.
 9 Layout
 ========
 
-The drawn blocks are listed in the following table (the sign-off run of commit 0a40a35).
+The drawn blocks are listed in the following table (the sign-off run of commit d2a3236).
 
 =========== ============ =====================================================
 Block       Area         Matching
@@ -251,7 +251,7 @@ caparray    17,392 um2   C1P C2P over C2N C1N at the centre of a 4 x 4 array, tw
 
 Two rules of the PDK are measured by the project's own script
 (``python3 -m moorgainstage.rules``) on the GDS built in the sign-off run of
-commit 0a40a35, as margins. The results are listed in the following table.
+commit d2a3236, as margins. The results are listed in the following table.
 
 =========== ============================= ===================================
 Block       LU.b, farthest N+ from a tie  Smallest margin beside a wide line

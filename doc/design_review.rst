@@ -219,7 +219,8 @@ The findings are listed in the following table.
        schematic.
      - One ramp at tt took 472 s of CPU on Magic's netlist (338 fingers),
        154 s on the merged one (16 devices) and 188 s on the schematic, on a
-       loaded machine. In {RUN} a ramp took {RAMP} s per corner.
+       loaded machine. In the sign-off run of commit d2a3236 a ramp took
+       95 s per corner on average.
    * - DR-9
      - The noise bench read C1, C2 and the top-plate parasitic by instance
        name, which drawing and extraction remove or rename.
@@ -227,10 +228,10 @@ The findings are listed in the following table.
      - The capacitances are read electrically in the same run, from opposite
        1 MHz AC currents into the two top plates in the sample
        configuration (failure note 2.10).
-     - In {RUN} the noise bench reads 2.00 pF of sampling capacitance and
+     - In the sign-off run of commit d2a3236 the noise bench reads 2.00 pF of sampling capacitance and
        304 fF of top-plate parasitic per side at tt, 2.20 pF and 294 fF at
        the slow corners and 1.80 pF and 316 fF at ff_hot, on the extracted
-       array and OTA. The noise row reads {NOISE}.
+       array and OTA. The noise row reads 151.1 uV at ff_hot at 125 C.
    * - DR-10
      - model_match is met by the ideal stage, which lies within 0.66 mV of
        the transistor ramp at tt, so a wrong fit passes it.
@@ -238,23 +239,28 @@ The findings are listed in the following table.
      - A project row holds the fitted model to at most half of the ideal
        stage's difference from the transistors at every corner, and a
        second one uses the model for the settling error at 10 MS/s.
-     - {DR10}
+     - In the sign-off run of commit d2a3236 the fitted model lies 0.163 to 0.232 mV from the
+       transistor ramp and the ideal stage 0.489 to 0.737 mV, a ratio of
+       0.287 to 0.334 against 0.5 (row model_match_ratio), and the model
+       reads at most 0.00435 % of settling error at 10 MS/s, at ff_hot (row
+       model_settle10). Fault tail_mirror fails that row at 1.76 %.
    * - DR-11
      - The Miller capacitors were 32 um squares, and the kit's cap_cmim
        generator draws at most 30 um a side.
      - blocks the OTA's LVS
      - Each is two units that the generator draws, now 24.2 um squares
        (failure notes 1.11 and 1.13).
-     - The drawn OTA is DRC- and LVS-clean in {RUN}, and its block row
-       pm_ota reads {PMOTA} on the extracted OTA loaded as in the macro.
+     - The drawn OTA is DRC- and LVS-clean in the sign-off run of commit
+       d2a3236, and its block row
+       pm_ota reads 63.1 deg at ff_hot on the extracted OTA loaded as in the macro.
    * - DR-12
      - Five trim codes in one settle run take about 50 minutes at ss_cold
        on the extracted core, past the bench's 30-minute limit.
      - blocks settling at ss_cold
      - The settling row runs code 32 alone, and codes 0, 24, 40 and 63 each
        run on their own under the project row settling_codes.
-     - In {RUN} one settle run took {SETTLE} s and one settle_codes run
-       {CODES} s on average (section 8).
+     - In the sign-off run of commit d2a3236 one settle run took 50 s and one settle_codes
+       run 56 s on average (section 8).
 
 6 Corner closure and the drawn core
 ===================================
@@ -278,13 +284,15 @@ it.
      - costs gain margin
      - Second-stage NMOS at 0.7 um, load replica and nulling resistor
        retuned (failure notes 1.7 to 1.9).
-     - Rows chord_gain_pos and chord_gain_neg: {CHORD} at ss_hot in {RUN}.
+     - Rows chord_gain_pos and chord_gain_neg: 70.58 dB at ss_hot in
+       the sign-off run of commit d2a3236.
    * - C-2
      - The trim step fell by 11 to 20 % at 125 C, because the gm replica had
        its bulk on its own source and left saturation there.
      - blocks trim_step_spread
      - Replica bulk at vdd, as the input pair's (failure note 1.10).
-     - Row trim_step_spread: {SPREAD} in {RUN}.
+     - Row trim_step_spread: 6.46 % (tt sample 12) in
+       the sign-off run of commit d2a3236.
    * - C-3
      - The held operating point of the noise bench did not converge at
        ss_cold at -40 C.
@@ -301,8 +309,9 @@ it.
      - could hide a conditionally stable loop
      - A transient kick decides it: 0.5 V through 150 fF onto both
        first-stage outputs 25 ns into p2, with no servo (bench kick).
-     - Rows cmfb1_kick and cmfb1_kick_later: {KICK} in {RUN}, with no growth
-       one and two periods on.
+     - Rows cmfb1_kick and cmfb1_kick_later: 0.943 % and 0.511 % at
+       ss_cold in the sign-off run of commit d2a3236, with no growth one and two
+       periods on.
    * - C-5
      - The crossings of the ranges were not run.
      - can hide a miss
@@ -319,14 +328,18 @@ it.
      - risks the CI time
      - Warm-up periods of gain and settle cut, each against its long form
        once, settle split by code, merged extracted OTA (section 8).
-     - {RUNTIME}
+     - The whole CI on a clean clone of commit d2a3236 took 16 minutes on 8
+       cores and 119 minutes of CPU (7,127 s), of which the macro's bench
+       runs take 116 minutes (section 8, after the tolerance change of
+       failure note 2.12).
    * - C-7
      - The output common mode had no row and read up to +19.9 mV at ss_hot.
      - costs output headroom
      - Project row output_cm, at most 20 mV (mean plus 3 sigma of the gain
        bench's 10 samples), and the replicas of failure notes 1.8, 1.12 and
        1.14.
-     - Row output_cm: {OUTCM} in {RUN}.
+     - Row output_cm: 16.3 mV at ss_cold (3 sigma of 10 samples) in
+       the sign-off run of commit d2a3236.
    * - C-8
      - Undrawn blocks carried no load on their long wires.
      - costs margin unseen
@@ -345,7 +358,8 @@ it.
      - Fault replica_width (a first-stage target replica ten times too
        wide) and layout fault cmfb_vnom_strap (the vnom strap of the CMFB
        cell drawn to vref).
-     - {FAULTS}
+     - In the sign-off run of commit d2a3236 replica_width is caught by chord_gain_pos
+       (44.7 dB at ff_hot) and cmfb_vnom_strap by the CMFB cell's LVS.
 
 7 Model and logic
 =================
@@ -387,9 +401,10 @@ table.
 8 Run times
 ===========
 
-The wall time of each bench run in the sign-off run of commit 0a40a35 is listed in the following
-table. Each run is one ngspice process on one core, so the wall time is close
-to its CPU time. 
+The wall time of each bench run in the sign-off run of commit d2a3236 is listed
+in the following table, taken from the times of the first and last file that
+each run wrote. Each run is one ngspice process on one core, so the wall time
+is close to its CPU time.
 
 .. list-table::
    :header-rows: 1
@@ -400,71 +415,76 @@ to its CPU time.
      - Runs
      - In all (min)
    * - flow
-     - 201
+     - 167
      - 1
-     - 3.3
+     - 2.8
    * - gain
-     - 97
+     - 54
      - 40
-     - 64.8
+     - 36.1
    * - kick
-     - 79
+     - 53
      - 4
-     - 5.2
+     - 3.5
    * - logic
      - 2
      - 1
      - 0.0
    * - loop
-     - 75
+     - 43
+     - 4
+     - 2.8
+   * - model
+     - 76
      - 4
      - 5.0
-   * - model
-     - 134
-     - 4
-     - 8.9
    * - model_rate
-     - 10
+     - 9
      - 4
      - 0.6
    * - noise
-     - 178
+     - 85
      - 4
-     - 11.9
+     - 5.7
    * - ota_dc
      - 1
      - 4
-     - 0.1
+     - 0.0
    * - ramp
-     - 164
+     - 95
      - 4
-     - 10.9
+     - 6.3
    * - settle
-     - 84
+     - 50
      - 4
-     - 5.6
+     - 3.3
    * - settle10
-     - 85
+     - 47
      - 1
-     - 1.4
+     - 0.8
    * - settle_codes
-     - 93
+     - 56
      - 16
-     - 24.7
+     - 15.0
    * - startup
-     - 101
+     - 57
      - 5
-     - 8.5
+     - 4.7
    * - switches
      - 0
      - 4
      - 0.0
    * - trim
-     - 292
+     - 147
      - 12
-     - 58.4
+     - 29.3
 
-The runs of the macro's configuration sum to 209 minutes.
+The runs of the macro's configuration sum to 116 minutes. The whole CI of that
+commit, ``bash .ci/run`` on a clean clone with an empty HOME, took 16 minutes
+on 8 cores and 7,127 s (119 minutes) of CPU, against 28 minutes and 212 minutes
+for commit 0a40a35, whose gain runs took 97 s each against 54 s here. Part of
+that difference is the machine: the same gain run with the old tolerances took
+about 65 s of CPU on the machine of the later run (failure note 2.12).
 
 Each shortened bench was compared once with its long form at one corner. The
 gain bench with 21 warm-up periods read -0.0540 to -0.0406 % of gain error

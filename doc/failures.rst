@@ -296,7 +296,7 @@ extracted capacitor is kept (``moorgainstage.fingers``). The same ramp took
 154 s. All three times were taken on a loaded machine.
 
 2.12 Sign-off CPU over its budget
---------------------------------
+---------------------------------
 
 The CI run of commit 0a40a35 passed, but its benches took 212 minutes of CPU
 against the 200 minutes that the whole CI may spend on sign-off. Most of it is

@@ -1,4 +1,4 @@
-.. written by doc/results.py from the sign-off run of commit 0a40a35; do not edit
+.. written by doc/results.py from the sign-off run of commit d2a3236; do not edit
 
 .. list-table::
    :header-rows: 1
@@ -14,14 +14,14 @@
    * - function_tt
      - specification
      - at most 2 mV
-     - 0.2263 mV
+     - 0.2266 mV
      - tt
      - extracted core
      - met
    * - function
      - specification
      - at most 2 mV
-     - 0.3855 mV
+     - 0.3864 mV
      - ss_hot
      - extracted core
      - met
@@ -35,7 +35,7 @@
    * - gain_error
      - specification
      - at least -0.3, at most 0.3 %
-     - -0.1439 %
+     - -0.1438 %
      - ss_hot, 3 sigma of 10 samples
      - extracted core
      - met
@@ -49,7 +49,7 @@
    * - offset_trimmed
      - specification
      - at least -0.5, at most 0.5 mV
-     - 0.324 mV
+     - 0.3241 mV
      - tt, 3 sigma of 12 samples
      - extracted core
      - met
@@ -63,7 +63,7 @@
    * - offset_cold
      - specification
      - at least -1.5, at most 1.5 mV
-     - 0.2784 mV
+     - 0.2783 mV
      - tt sample 9
      - extracted core
      - met
@@ -98,7 +98,7 @@
    * - startup
      - specification
      - at least -20, at most 20 mV
-     - 6.16 mV
+     - 6.161 mV
      - ss_cold
      - extracted core
      - met
@@ -154,7 +154,7 @@
    * - settling_10msps
      - specification
      - at most 0.05 %
-     - 0.00048 %
+     - 0.00067 %
      - tt
      - extracted core
      - reported
@@ -189,35 +189,35 @@
    * - settling_codes
      - project
      - at most 0.05 %
-     - 0.00406 %
+     - 0.00408 %
      - ss_cold code 0
      - extracted core
      - met
    * - cmfb1_kick
      - project
      - at most 10 %
-     - 0.9363 %
+     - 0.9431 %
      - ss_cold
      - extracted core
      - met
    * - cmfb1_kick_later
      - project
      - at most 10 %
-     - 0.5219 %
+     - 0.5105 %
      - ss_cold
      - extracted core
      - met
    * - startup_cold_high
      - project
      - at least -20, at most 20 mV
-     - 2.246 mV
+     - 2.236 mV
      - ff_hot at -40
      - extracted core
      - met
    * - clock_lead
      - project
      - at least 0 ns
-     - 0.679 ns
+     - 0.682 ns
      - ff_hot
      - extracted core
      - met
@@ -238,14 +238,14 @@
    * - trim_step_spread
      - project
      - at most 10 %
-     - 6.466 %
+     - 6.461 %
      - tt sample 12
      - extracted core
      - met
    * - model_match_ratio
      - project
      - at most 0.5
-     - 0.3331
+     - 0.3336
      - ff_hot
      - model
      - met

@@ -77,23 +77,23 @@ The rows are listed in the following table.
 
 <!-- results: written by doc/results.py, do not edit -->
 
-The figures below come from the sign-off run of commit 0a40a35.
+The figures below come from the sign-off run of commit d2a3236.
 
 | Row | Kind | Limit | Worst figure | Where | Netlist | Status |
 |-----|------|-------|--------------|-------|---------|--------|
-| function_tt | specification | at most 2 mV | 0.2263 mV | tt | extracted core | met |
-| function | specification | at most 2 mV | 0.3855 mV | ss_hot | extracted core | met |
+| function_tt | specification | at most 2 mV | 0.2266 mV | tt | extracted core | met |
+| function | specification | at most 2 mV | 0.3864 mV | ss_hot | extracted core | met |
 | settling | specification | at most 0.05 % | 0.00363 % | ss_cold | extracted core | met |
-| gain_error | specification | at least -0.3, at most 0.3 % | -0.1439 % | ss_hot, 3 sigma of 10 samples | extracted core | met |
+| gain_error | specification | at least -0.3, at most 0.3 % | -0.1438 % | ss_hot, 3 sigma of 10 samples | extracted core | met |
 | noise | specification | at most 180 uV | 151.1 uV | ff_hot at 125 | extracted core | met |
-| offset_trimmed | specification | at least -0.5, at most 0.5 mV | 0.324 mV | tt, 3 sigma of 12 samples | extracted core | met |
+| offset_trimmed | specification | at least -0.5, at most 0.5 mV | 0.3241 mV | tt, 3 sigma of 12 samples | extracted core | met |
 | offset_untrimmed | specification | no limit | -2.741 mV | tt, 3 sigma of 12 samples | extracted core | reported |
-| offset_cold | specification | at least -1.5, at most 1.5 mV | 0.2784 mV | tt sample 9 | extracted core | met |
+| offset_cold | specification | at least -1.5, at most 1.5 mV | 0.2783 mV | tt sample 9 | extracted core | met |
 | offset_hot | specification | at least -1.5, at most 1.5 mV | 0.4932 mV | tt sample 1 | extracted core | met |
 | pm_diff | specification | at least 55 deg | 61.0 deg | ff_hot | extracted core | met |
 | pm_cm | specification | at least 55 deg | 120.5 deg | ss_hot | extracted core | met |
 | power | specification | at most 1.5 mW | 0.8202 mW | tt | extracted core | met |
-| startup | specification | at least -20, at most 20 mV | 6.16 mV | ss_cold | extracted core | met |
+| startup | specification | at least -20, at most 20 mV | 6.161 mV | ss_cold | extracted core | met |
 | model_match | specification | at most 1 mV | 0.2322 mV | ff_hot | model | met |
 | logic_bench | specification | at most 0 | 0 | tt | logic (Icarus) | met |
 | logic_reset | specification | at most 0 | 0 | tt | logic (Icarus) | met |
@@ -101,20 +101,20 @@ The figures below come from the sign-off run of commit 0a40a35.
 | flow_hold_slack | specification | at least 0 ns | 0.1146 ns | tt | routed trim_sar | met |
 | flow_violations | specification | at most 0 | 0 | tt | routed trim_sar | met |
 | sfdr | specification | at least 70 dB | 97.1 dB | ss_hot | model | reported |
-| settling_10msps | specification | at most 0.05 % | 0.00048 % | tt | extracted core | reported |
+| settling_10msps | specification | at most 0.05 % | 0.00067 % | tt | extracted core | reported |
 | switch_ron | project | at most 500 Ohm | 488.4 Ohm | ss_cold | extracted core | met |
 | chord_gain_pos | project | at least 70 dB | 70.6 dB | ss_hot | extracted core | met |
 | chord_gain_neg | project | at least 70 dB | 70.6 dB | ss_hot | extracted core | met |
 | output_cm | project | at least -20, at most 20 mV | 16.3 mV | ss_cold, 3 sigma of 10 samples | extracted core | met |
-| settling_codes | project | at most 0.05 % | 0.00406 % | ss_cold code 0 | extracted core | met |
-| cmfb1_kick | project | at most 10 % | 0.9363 % | ss_cold | extracted core | met |
-| cmfb1_kick_later | project | at most 10 % | 0.5219 % | ss_cold | extracted core | met |
-| startup_cold_high | project | at least -20, at most 20 mV | 2.246 mV | ff_hot at -40 | extracted core | met |
-| clock_lead | project | at least 0 ns | 0.679 ns | ff_hot | extracted core | met |
+| settling_codes | project | at most 0.05 % | 0.00408 % | ss_cold code 0 | extracted core | met |
+| cmfb1_kick | project | at most 10 % | 0.9431 % | ss_cold | extracted core | met |
+| cmfb1_kick_later | project | at most 10 % | 0.5105 % | ss_cold | extracted core | met |
+| startup_cold_high | project | at least -20, at most 20 mV | 2.236 mV | ff_hot at -40 | extracted core | met |
+| clock_lead | project | at least 0 ns | 0.682 ns | ff_hot | extracted core | met |
 | output_hold | project | at least 1 ns | 1.657 ns | ff_hot | extracted core | met |
 | offset_supply | project | at least -0.5, at most 0.5 mV | 0.4019 mV | tt, 3 sigma of 12 samples | extracted core | met |
-| trim_step_spread | project | at most 10 % | 6.466 % | tt sample 12 | extracted core | met |
-| model_match_ratio | project | at most 0.5 | 0.3331 | ff_hot | model | met |
+| trim_step_spread | project | at most 10 % | 6.461 % | tt sample 12 | extracted core | met |
+| model_match_ratio | project | at most 0.5 | 0.3336 | ff_hot | model | met |
 | model_settle10 | project | at most 0.05 % | 0.00435 % | ff_hot | extracted core | met |
 | pm_ota | block | at least 55 deg | 63.1 deg | ff_hot | extracted block | met |
 | cm_error | block | at least -20, at most 20 mV | -2.453 mV | ss_cold | extracted block | met |
