@@ -326,8 +326,9 @@ it.
    * - C-6
      - The sign-off took up to 206 CPU minutes and 27 minutes on 8 cores.
      - risks the CI time
-     - Warm-up periods of gain and settle cut, each against its long form
-       once, settle split by code, merged extracted OTA (section 8).
+     - Warm-up periods of gain and settle cut, settle split by code, merged
+       extracted OTA, and reltol 3e-4 with 2 ns steps in the transient
+       benches and the trim run, each against its long form once (section 8).
      - The whole CI on a clean clone of commit d2a3236 took 16 minutes on 8
        cores and 119 minutes of CPU (7,127 s), of which the macro's bench
        runs take 116 minutes (section 8, after the tolerance change of

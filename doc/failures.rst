@@ -312,6 +312,15 @@ less CPU, each compared once with its long form (design review, section Run
 times). The same gain run took 66 s of CPU on one machine and 97 to 113 s in
 that CI run, so the budget also depends on the machine.
 
+2.13 Noise levels on a 2 ns grid
+--------------------------------
+
+With ``tran 2n`` the noise bench stopped with its operating point more than
+10 mV from the transient, because ``linearize`` takes the step of the
+``tran`` line as its grid and the bench reads the end of p1 by its index on a
+1 ns grid. The noise bench now keeps a 1 ns output step and limits its
+internal steps to 2 ns with the fourth argument of ``tran``.
+
 3 Layout
 ========
 
