@@ -10,6 +10,7 @@ PYTHON_EXE ?= python3
 MAGIC   := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 DRAWN   := ota cmfb caparray
 GDS     := $(DRAWN:%=build/layout/%.gds)
+MERGED  := build/merged/ota.spice
 CORNER  ?= tt
 TEMP    ?= 27
 DIE     ?= mc01
@@ -18,13 +19,15 @@ RUNS    := $(filter-out %.limits.toml,$(CONFIGS))
 
 .PHONY: sim trim check test gds signoff pending layout model crossings logic flow
 
-sim:
+# The macro's configuration names the drawn layouts and the merged OTA, so
+# every command that simulates the macro builds them first.
+sim: $(GDS) $(MERGED)
 	$(PYTHON) -m moorgainstage.simcli --corner '$(CORNER)' --temp '$(TEMP)'
 
-trim:
+trim: $(GDS) $(MERGED)
 	$(PYTHON) -m moorgainstage.trimrun --die '$(DIE)' --out build/trim/$(DIE).txt
 
-check: test gds build/merged/ota.spice signoff pending
+check: test $(GDS) $(MERGED) signoff pending
 
 test:
 	$(PYTHON) -m pytest -q tests
@@ -61,29 +64,30 @@ build/layout/%.gds: layout/%.tcl
 	if [ -f layout/$*_fix.py ]; then $(PYTHON_EXE) layout/$*_fix.py $@; fi
 	@test -s $@
 
-# The macro is signed off on the extracted OTA with its fingers merged back
-# into one device each, which simulates at about the schematic's speed.
-build/merged/%.spice: build/layout/%.gds
+# The macro is signed off on the extracted OTA with the fingers of each
+# schematic instance merged back into one device, which simulates at about the
+# schematic's speed. The schematic gives the instance count of every group.
+build/merged/%.spice: build/layout/%.gds spice/%.spice moorgainstage/fingers.py
 	signoff extract signoff/$*.toml $*
-	$(PYTHON) -m moorgainstage.fingers build/extracted/$*.spice $@
+	$(PYTHON) -m moorgainstage.fingers build/extracted/$*.spice spice/$*.spice $@
 
-layout: gds build/merged/ota.spice
+layout: $(GDS) $(MERGED)
 	@mkdir -p build; status=0; for block in $(DRAWN); do \
 	  signoff run signoff/$$block.toml | tee build/signoff-$$block.log || status=1; \
 	done; exit $$status
 
 # short benches at the crossings of the ranges, outside CI
-crossings: gds build/merged/ota.spice
+crossings: $(GDS) $(MERGED)
 	$(PYTHON) -m moorgainstage.crossings --record doc/crossings.rst
 
 # ---------------------------------------------------------------------------
 # Error-and-noise model
 # ---------------------------------------------------------------------------
 
-model: gds build/merged/ota.spice
+model: $(GDS) $(MERGED)
 	$(PYTHON) -m moorgainstage.modelfit --corner '$(CORNER)' --temp '$(TEMP)'
 
 # long records from the model at every corner, outside CI
 .PHONY: model-linearity model-spectrum model-rate
-model-linearity model-spectrum model-rate: gds build/merged/ota.spice
+model-linearity model-spectrum model-rate: $(GDS) $(MERGED)
 	$(PYTHON) -m moorgainstage.modelrecords --record $(@:model-%=%) --doc doc/model_records.rst

@@ -25,24 +25,10 @@ XCLK   vdd vss clk p1a p1 p1b p2 p2b                        clkgen
 XREF   vdd vss vocm vcmi                                    refgen
 XBIAS  vdd vss ibias ibt btail bncas bpcas vrep vnom1 vnom2 vcmi foldr bias
 
-* bottom plates to the inputs in p1
-XS1P   vinp  botp1 p1 p1b vdd vss tgate wn=64u wp=80u
-XS2P   vinp  botp2 p1 p1b vdd vss tgate wn=64u wp=80u
-XS1N   vinn  botn1 p1 p1b vdd vss tgate wn=64u wp=80u
-XS2N   vinn  botn2 p1 p1b vdd vss tgate wn=64u wp=80u
-
-* top plates to vcmi in p1a, PMOS half held off
-XTOPP  topp  vcmi  p1a vdd vdd vss tgate wn=4u wp=0.15u
-XTOPN  topn  vcmi  p1a vdd vdd vss tgate wn=4u wp=0.15u
-
-* amplify: C1 bottom plates shorted, C2 flipped onto the outputs
-XA1    botp1 botn1 p2 p2b vdd vss tgate wn={250u*gatescale} wp={250u*gatescale}
-XA2P   botp2 voutp p2 p2b vdd vss tgate wn={250u*gatescale} wp={250u*gatescale}
-XA2N   botn2 voutn p2 p2b vdd vss tgate wn={250u*gatescale} wp={250u*gatescale}
-
-* reset of both OTA stages in p1
-XR1    o1p   o1n   p1 p1b vdd vss tgate wn=16u wp=32u
-XRO    voutp voutn p1 p1b vdd vss tgate wn=64u wp=80u
+* switches on both sides of the array
+XSW    vdd vss vinp vinn botp1 botp2 botn1 botn2 voutp voutn p1 p1b p2 p2b
++      switches wamp={250u*gatescale}
+XTOP   vdd vss topp topn vcmi o1p o1n p1a p1 p1b            topplate
 
 * core
 XCAP   topp topn botp1 botp2 botn1 botn2 vss                caparray

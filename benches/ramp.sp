@@ -36,14 +36,21 @@ Vdiff  vdiff  0  pwl(0 -0.25
 * reltol 3e-4 and a 2 ns step limit in place of 1e-4 and 1 ns, compared once
 * with the long form (design review, section Run times)
 .options method=gear reltol=3e-4
-.save v(voutp) v(voutn) v(vinp) v(vinn) v(clk) v(xdut.p1a) v(xdut.p1) v(xdut.p1b)
-+ v(xdut.vcmi) v(vdd) i(vdd)
+.save v(voutp) v(voutn) v(vinp) v(vinn) v(clk) v(xdut.p1a) v(xdut.p2)
++ v(xdut.xsw.xinp1.gate) v(xdut.xsw.xinn1.gate) v(xdut.vcmi) v(vdd) i(vdd)
+
+* Time points every 25 ps for 4 ns after the edges that end the first and the
+* last sample, so the output hold reads to better than 0.1 ns.
+Vfirst   first   0  pulse(0 1 {(warm + 1)*period - 0.2n} 25p 25p 0 50p 84)
+Vlast    last    0  pulse(0 1 {(warm + 16)*period - 0.2n} 25p 25p 0 50p 84)
+Rfirst   first   0  1meg
+Rlast    last    0  1meg
 
 .csparam period = {period}
 .csparam warm = {warm}
 
 .control
-let tstop = (warm + 16)*period + 2n
+let tstop = (warm + 16)*period + 10n
 tran 2n $&tstop
 let vod = v(voutp) - v(voutn)
 let vid = v(vinp) - v(vinn)
@@ -72,24 +79,57 @@ meas tran isupply avg i(vdd) from=$&tstart to=$&tstop
 let power_mw = -isupply*vdd*1000
 echo "power_mw = $&power_mw"
 
-* output hold after the rising clock edge that ends p2
-let tedge = (warm + 8)*period
+* output hold after the rising clock edges of both full-scale samples, to the
+* first move of half an LSB
 let vhalf = vdd/2
-let vtenth = vdd/10
-let vninety = 0.9*vdd
-meas tran clkrise when v(clk)=$&vhalf rise=1 td=$&tedge
-meas tran resetn when v(xdut.p1)=$&vtenth rise=1 td=$&tedge
-meas tran resetp when v(xdut.p1b)=$&vninety fall=1 td=$&tedge
-let hold_ns = (min(resetn, resetp) - clkrise)*1e9
+let lsbhalf = 1.0/1024/2
+let hold_ns = 1
+let edges = vector(2)
+let edges[0] = (warm + 1)*period
+let edges[1] = (warm + 16)*period
+let k = 0
+while k < 2
+  let tnear = edges[k] - 1n
+  meas tran clkrise when v(clk)=$&vhalf rise=1 td=$&tnear
+  meas tran vedge find vod at=$&clkrise
+  let moved = abs(vod - vedge)
+  meas tran tmove when moved=$&lsbhalf rise=1 td=$&clkrise
+  let held_ns = (tmove - clkrise)*1e9
+  echo "sample $&k hold $&held_ns ns"
+  if k = 0
+    let hold_ns = held_ns
+  end
+  if held_ns < hold_ns
+    let hold_ns = held_ns
+  end
+  let k = k + 1
+end
 echo "hold_ns = $&hold_ns"
 
-* top plates open before the input gates move 10 percent
-let tfall = (warm + 8)*period + period/2
+* Each boosted input gate must hold most of its boost until the top plates
+* are released, and be off before p2 starts to rise. Both are read in the
+* sample phase of the last point, where the two sides sit at the extremes.
+let tfall = (warm + 15)*period + period/2
+let tprev = tfall - 5n
 meas tran vcmi find v(xdut.vcmi) at=$&tfall
 meas tran topoff when v(xdut.p1a)=$&vcmi fall=1 td=$&tfall
-meas tran nmosoff when v(xdut.p1)=$&vninety fall=1 td=$&tfall
-meas tran pmosoff when v(xdut.p1b)=$&vtenth rise=1 td=$&tfall
-let lead_ns = (min(nmosoff, pmosoff) - topoff)*1e9
+let vtenth = vdd/10
+meas tran p2start when v(xdut.p2)=$&vtenth rise=1 td=$&tfall
+let boostp = v(xdut.xsw.xinp1.gate) - v(vinp)
+let boostn = v(xdut.xsw.xinn1.gate) - v(vinn)
+meas tran heldp find boostp at=$&tprev
+meas tran heldn find boostn at=$&tprev
+let kneep = 0.9*heldp
+let kneen = 0.9*heldn
+meas tran leavep when boostp=$&kneep fall=1 td=$&tfall
+meas tran leaven when boostn=$&kneen fall=1 td=$&tfall
+meas tran offp when boostp=0.1 fall=1 td=$&tfall
+meas tran offn when boostn=0.1 fall=1 td=$&tfall
+let lead_ns = (min(leavep, leaven) - topoff)*1e9
+let release_ns = (p2start - max(offp, offn))*1e9
+let boost_mv = min(heldp, heldn)*1000
 echo "lead_ns = $&lead_ns"
+echo "release_ns = $&release_ns"
+echo "boost_mv = $&boost_mv"
 .endc
 .end

@@ -18,14 +18,18 @@ parasitic. The top plates are released on an advanced phase p1a before the
 input gates open, so the signal-dependent charge of the input gates is not
 sampled. The OTA is a PMOS-input folded cascode with a common-source second
 stage and Miller compensation, and both stages have switched-capacitor
-common-mode feedback. A 6-bit current DAC on trim[5:0] trims the input
-offset, and a successive-approximation controller (trim_sar) sets the code in
-production.
+common-mode feedback. Each input gate is a bootstrapped NMOS, whose gate is
+lifted to the input plus a stored boost of about 0.8 vdd, so its on-resistance
+does not follow the input and a moving input near fs/2 is sampled linearly.
+The clock generator holds p2 closed for a fixed delay after the rising clk
+edge, so the output stands still while the ADC samples it. A 6-bit current
+DAC on trim[5:0] trims the input offset, and a successive-approximation
+controller (trim_sar) sets the code in production.
 
 The OTA, the two CMFB cells and the capacitor array are drawn. The clock
-generator, the switches, the bias block, the references and the trim DAC are
-hand-written SPICE subcircuits, simulated with junction areas and estimated
-wire loads. Every figure of this datasheet names the run that made it. The
+generator, the bottom-plate switches, the top-plate switches, the bias block,
+the references and the trim DAC are hand-written SPICE subcircuits, simulated
+with junction areas and estimated wire loads. Every figure of this datasheet names the run that made it. The
 sign-off figures come from the sign-off run of commit d2a3236, a run of ``make check`` on a clean clone
 with the extracted OTA, CMFB cells and capacitor array.
 

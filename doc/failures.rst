@@ -192,6 +192,60 @@ near the folding-node level, and the same bench moves by 0.9 % at tt and
 1.0 % at ss_cold. The step resistor was lengthened from 51 to 72 um to
 restore the step, 0.37 mV at the input on the first die run (trim run at tt).
 
+1.16 Output moving before the ADC samples it
+--------------------------------------------
+
+The output hold row timed p1 and p1b after the rising clk edge, but p2 opened
+first, 0.36 to 0.70 ns after the edge, and the OTA then ran open loop. On the
+output at full scale the extracted core had moved 9.2 mV 0.25 ns after the
+edge at ff_hot, against an LSB of 0.98 mV. clkgen now ends p2 from ckd, which
+follows ck down at once and up only after an RC delay (rppd 0.5 x 65 um into
+a 7 um cap_cmim square). A first cut with a 45 um resistor held the output
+1.48 ns at ff_hot (sim ramp ff_hot), short of 1.5 ns, and 65 um holds it
+1.94 ns there and 3.72 ns at ss_cold. The hold is now measured on voutp -
+voutn, to the first move of half an LSB.
+
+1.17 Distortion of a moving input at ss_cold
+--------------------------------------------
+
+A coherent full-scale sine near fs/2 gave an SFDR of 40 dB at ss_cold, and
+the third harmonic at 0.469 MHz (3 cycles in 32 samples) was 1.7 dB above
+that of a network of the input gates, the source and the array. Short benches
+at ss_cold on the signed-off design showed one mechanism. With the input held
+during p1 the harmonic fell to -119 dBc, and an ideal amplifier in place of
+the OTA left it at -53.8 dBc, so the whole term is tracking of the input
+gates. The 250 um amplify gates load each bottom plate with about 270 fF,
+which acts as a linear capacitor (ideal switches and 268 fF reproduce the lag
+and the harmonic) and lengthens the tracking time constant by 22 %, so the
+harmonic rises by 1.7 dB at every frequency from 0.31 to 2.34 MHz. The rest
+of the earlier 5 dB gap came from comparing a network at 0.3125 MHz with the
+macro at 0.469 MHz. Opening the input gates 1.6 ns later or swapping their
+halves changed nothing, because the top plate opens 0.83 ns before either
+half moves. The fix is the bootstrapped input gate of 1.18, and the model's
+network bench carries the amplify gates' load.
+
+1.18 Bootstrapped input gates over the supply
+---------------------------------------------
+
+The first bootstrapped gate (a PMOS recharging the boost node with its well
+on that node, and every device switched from p1 and p1b together) tracked
+well but broke the device voltage rules at ff_hot (stress bench, each run
+recorded in the design review). The boost node fell to 0.56 V while the
+gate was released, a pull-down of the gate stuck at 0.2 V with the boost
+capacitor draining through it, and the low plate was pushed 0.53 V below vss
+when the gate took its charge, which put 1.84 V across the gate of the device
+that turns the boost on. The recharge device became an NMOS whose gate is
+pumped to 2 vdd, the low plate is held at vss for about 1.2 ns after p1b
+falls, the boost is joined to the gate only once the pumps have dropped, and
+each of these delays is an inverter with one slow side into a capacitor, so
+no clock edge kicks a floating node. The pump swing was cut to about 0.65
+vdd, because the recharge device saw 1.46 V while the boost node was below
+vdd, and the cascode of the gate pull-down got a PMOS that holds its source
+at vdd, because at ss_cold it leaked down and the cascode saw 1.20 V. The
+worst pair is now 29 mV above vdd at ff_hot and 74 mV above it at ss_cold,
+and the worst junction is forward-biased by 40 mV and 74 mV, in both cases
+on the edges of the sequence logic. These stay in the pending list.
+
 2 Testbenches
 =============
 

@@ -19,6 +19,12 @@ FAST_PERIOD = 100e-9             # s, 10 MS/s
 # the amplify phase starts (moorgainstage architecture, section 3, settling).
 DEAD_TIME = 3e-9
 
+SOURCE_OHM = 100.0               # Ohm, source resistance per side
+GATES_PER_SIDE = 2               # input gates from one input pin, one to C1 and one to C2
+RON_RANGE = 0.175                # V, single-ended swing over which the Ron fit must hold
+GON_DEGREE = 6
+GON_NAMES = ["gon0_ms"] + [f"gon{k}_ms_per_v{k if k > 1 else ''}" for k in range(1, GON_DEGREE + 1)]
+
 
 class ModelError(ValueError):
     pass
@@ -52,6 +58,11 @@ PARAMETERS = [
     Parameter("output_density_nv",  "nV/rtHz", "model_amplify",  "differential output noise density at 1 MHz in p2"),
     Parameter("loop_crossover_mhz", "MHz",     "ota_loop",       "loop crossover of the AC loop gain"),
     Parameter("loop_margin_deg",    "deg",     "ota_loop",       "phase margin of the AC loop gain"),
+    Parameter("plate_extra_ff",     "fF",      "sampling_gate",    "capacitance of one side's plates beyond C1 and C2"),
+] + [
+    Parameter(name, "mS" + (f"/V^{k}" if k > 1 else "/V" if k else ""), "sampling_gate",
+              "input gate on-conductance at vdd/2" if k == 0 else f"term of order {k} of the on-conductance")
+    for k, name in enumerate(GON_NAMES)
 ]
 NAMES = [parameter.name for parameter in PARAMETERS]
 
@@ -79,7 +90,18 @@ def check_parameters(values):
     for name in ("phase_margin_deg", "loop_margin_deg"):
         if not 0 < checked[name] <= 90:
             raise ModelError(f"parameter {name} must lie in (0, 90] deg, not {checked[name]:g}")
+    check_tracking(checked)
     return checked
+
+
+def check_tracking(params):
+    """Fail on a sampling capacitance or a Ron fit that the tracking stage cannot use."""
+    if sample_capacitance(params) <= 0:
+        raise ModelError("the sampling capacitance is not positive")
+    levels = np.linspace(-RON_RANGE, RON_RANGE, 141)
+    conductance = on_conductance(params, levels)
+    if not np.all(np.isfinite(conductance)) or np.min(conductance) <= 0:
+        raise ModelError(f"the Ron fit is not positive over +-{RON_RANGE:g} V")
 
 
 # ---------------------------------------------------------------------------
@@ -241,6 +263,104 @@ def sample(params, vin, period=PERIOD):
                        for level in levels])
     fraction = np.interp(np.abs(target), levels[1:], errors[1:] / levels[1:])
     return target * (1 + fraction)
+
+
+# ---------------------------------------------------------------------------
+# Tracking
+# ---------------------------------------------------------------------------
+
+def on_conductance(params, level):
+    """On-conductance of one input gate at a level from vdd/2, in S.
+
+    The conductance is the fitted polynomial, because the two halves of a
+    plain gate add as conductances, and a polynomial in the resistance cannot
+    follow its peak at vdd/2.
+    """
+    coefficients = [params[name] * 1e-3 for name in GON_NAMES]
+    return np.polynomial.polynomial.polyval(np.asarray(level, dtype=float), coefficients)
+
+
+def on_resistance(params, level):
+    """On-resistance of one input gate at a level from vdd/2, in Ohm."""
+    return 1 / on_conductance(params, level)
+
+
+def sample_capacitance(params):
+    """Capacitance that one input pin charges through its gates, in F."""
+    return (params["c1_ff"] + params["c2_ff"] + params["plate_extra_ff"]) * 1e-15
+
+
+def tracking_tau(params, level):
+    """Time constant of one side's plates at a level from vdd/2, in s.
+
+    Both gates of a side run from the same source resistor, so they act as
+    one gate of half the resistance into the whole capacitance of the side.
+    """
+    resistance = SOURCE_OHM + on_resistance(params, level) / GATES_PER_SIDE
+    return resistance * sample_capacitance(params)
+
+
+def track(params, source, instants, duration, steps=None):
+    """Plate voltage of one side at each instant, from vdd/2, in V.
+
+    The plate follows C dv/dt = (source(t) - v) / (Rsource + Ron(v)/2) through
+    the sample phase that ends at the instant, starting from vdd/2, where the
+    amplify phase leaves it. The phase is integrated by fourth-order
+    Runge-Kutta on a fixed grid of at least five steps per time constant.
+    """
+    instants = np.asarray(instants, dtype=float)
+    levels = np.linspace(-RON_RANGE, RON_RANGE, 71)
+    tau = tracking_tau(params, levels)
+    if np.min(tau) <= 0 or not np.all(np.isfinite(tau)):
+        raise ModelError("the tracking time constant is not positive")
+    if steps is None:
+        steps = int(math.ceil(5 * duration / np.min(tau)))
+    steps = max(steps, 50)
+    h = duration / steps
+
+    def slope(time, plate):
+        return (source(time) - plate) / tracking_tau(params, plate)
+
+    time = instants - duration
+    plate = np.zeros_like(instants)
+    for _ in range(steps):
+        k1 = slope(time, plate)
+        k2 = slope(time + h / 2, plate + h / 2 * k1)
+        k3 = slope(time + h / 2, plate + h / 2 * k2)
+        k4 = slope(time + h, plate + h * k3)
+        plate = plate + h / 6 * (k1 + 2 * k2 + 2 * k3 + k4)
+        time = time + h
+    return plate
+
+
+def sample_phase(period):
+    """Time that the plates track the input for, in s."""
+    return amplify_time(period)
+
+
+def track_sine(params, amplitude, frequency, instants, period=PERIOD):
+    """Sampled plate difference for a differential sine of peak amplitude."""
+    omega = 2 * math.pi * frequency
+
+    def positive(time):
+        return amplitude / 2 * np.sin(omega * time)
+
+    def negative(time):
+        return -amplitude / 2 * np.sin(omega * time)
+
+    duration = sample_phase(period)
+    return track(params, positive, instants, duration) - track(params, negative, instants, duration)
+
+
+def sine_samples(params, amplitude, cycles, samples, period=PERIOD):
+    """Output samples of a coherent differential sine through tracking and amplifier.
+
+    The plates are sampled at k x period, and the sine runs cycles periods in
+    samples of them.
+    """
+    instants = np.arange(samples) * period
+    plates = track_sine(params, amplitude, cycles / (samples * period), instants, period)
+    return sample(params, plates, period)
 
 
 # ---------------------------------------------------------------------------

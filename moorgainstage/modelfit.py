@@ -30,8 +30,9 @@ BENCHES = [
     ("trimdac_step",   "benches/blocks/trimdac_step.sp"),
     ("ota_loop",       "benches/blocks/ota_loop.sp"),
     ("model_amplify",  "benches/blocks/model_amplify.sp"),
+    ("sampling_gate",  "benches/blocks/sampling_gate.sp"),
 ]
-CELLS = ["ota", "cmfb", "bias", "tgate", "caparray", "trimdac"]
+CELLS = ["ota", "cmfb", "bias", "refgen", "clkgen", "switches", "topplate", "caparray", "trimdac"]
 
 # steps of model_amplify.sp, timed from the middle of the first 1 ns edge
 STEP_START   = 2.5e-9
@@ -46,9 +47,17 @@ FIT_SPACING  = 0.25e-9
 OTA_POINTS   = 9
 OP_LIMIT_MV  = 10.0
 
+RON_POINTS   = 15
+RON_FIT_PCT  = 5.0
+BUILDS       = ("boot", "plain")
+
 
 class BenchError(RuntimeError):
     pass
+
+
+class FitError(BenchError):
+    """A bench ran, but its output does not take the model's form."""
 
 
 # ---------------------------------------------------------------------------
@@ -116,6 +125,43 @@ def step_wave(path):
     return time, output
 
 
+def ron_points(text, build):
+    """Level from vdd/2 and on-resistance of one input gate of a build."""
+    points = {}
+    for line in text.splitlines():
+        match = re.match(rf"^ron {build} (\d+) level_v (\S+) ohm (\S+)\s*$", line)
+        if match:
+            try:
+                points[int(match.group(1))] = (float(match.group(2)), float(match.group(3)))
+            except ValueError:
+                raise BenchError(f"sampling_network: unreadable point '{line.strip()}'") from None
+    if sorted(points) != list(range(RON_POINTS)):
+        raise BenchError(f"sampling_network: {RON_POINTS - len(points)} of {RON_POINTS} "
+                         f"on-resistance points of the {build} build missing")
+    data = np.array([points[k] for k in range(RON_POINTS)])
+    if not np.all(np.isfinite(data)):
+        raise BenchError(f"sampling_network: an on-resistance point of the {build} build is not finite")
+    return data[:, 0], data[:, 1]
+
+
+def network_samples(text, build):
+    """Instant, differential input and plate difference of each sine sample of a build."""
+    rows = {}
+    for line in text.splitlines():
+        match = re.match(rf"^sample {build} (\d+) time_s (\S+) input_v (\S+) plates_v (\S+)\s*$", line)
+        if match:
+            try:
+                rows[int(match.group(1))] = tuple(float(match.group(n)) for n in (2, 3, 4))
+            except ValueError:
+                raise BenchError(f"sampling_network: unreadable sample '{line.strip()}'") from None
+    if not rows or sorted(rows) != list(range(len(rows))):
+        raise BenchError(f"sampling_network: the sine samples of the {build} build are missing or out of order")
+    data = np.array([rows[k] for k in range(len(rows))])
+    if not np.all(np.isfinite(data)) or np.any(np.diff(data[:, 0]) <= 0):
+        raise BenchError(f"sampling_network: the sine samples of the {build} build are garbled")
+    return data[:, 0], data[:, 1], data[:, 2]
+
+
 # ---------------------------------------------------------------------------
 # Fits
 # ---------------------------------------------------------------------------
@@ -129,6 +175,27 @@ def fit_transfer(level, vid):
         raise BenchError(f"model_ota: the OTA gain reads {slope:g} V/V at its input")
     return {"ota_gain_db": 20 * math.log10(1 / slope), "ota_even_per_v": even,
             "ota_cubic_per_v2": cubic, "ota_offset_uv": offset * 1e6}
+
+
+def fit_ron(level, ohm):
+    """Polynomial of the on-conductance against the level from vdd/2, in mS.
+
+    The points must span the fit's range and be positive, and the polynomial
+    must meet every point's resistance within RON_FIT_PCT.
+    """
+    level, ohm = np.asarray(level, dtype=float), np.asarray(ohm, dtype=float)
+    if level.size < model.GON_DEGREE + 3 or level.size != ohm.size:
+        raise BenchError(f"sampling_network: {level.size} on-resistance points are too few")
+    if not np.all(np.isfinite(ohm)) or np.min(ohm) <= 0:
+        raise BenchError("sampling_network: an on-resistance point is not positive")
+    if level.min() > -model.RON_RANGE + 1e-6 or level.max() < model.RON_RANGE - 1e-6:
+        raise BenchError(f"sampling_network: the levels do not span +-{model.RON_RANGE:g} V")
+    coefficients = np.polynomial.polynomial.polyfit(level, 1e3 / ohm, model.GON_DEGREE)
+    fitted = 1e3 / np.polynomial.polynomial.polyval(level, coefficients)
+    worst = float(np.max(np.abs(fitted / ohm - 1)))
+    if worst * 100 > RON_FIT_PCT:
+        raise FitError(f"sampling_network: the on-resistance fit misses a point by {worst * 100:.2g} %")
+    return dict(zip(model.GON_NAMES, (float(c) for c in coefficients))), worst * 100
 
 
 def capacitances(values):
@@ -266,8 +333,27 @@ def fit_parameters(outputs, wave):
     step, worst = fit_step(*wave, loop["ugf_mhz"], loop["pm_deg"])
     params.update(step)
     block10 = step_error_at(*wave, model.amplify_time(100e-9))
+    network, ron_miss = network_parameters(outputs["sampling_gate"], "boot", params)
+    params.update(network)
     return model.check_parameters(params), {"step_fit_worst_mv": worst * 1e3,
-                                            "block_step10_error_pct": block10 / model.FULL_SCALE * 100}
+                                            "block_step10_error_pct": block10 / model.FULL_SCALE * 100,
+                                            "ron_fit_worst_pct": ron_miss}
+
+
+def network_parameters(text, build, params):
+    """Ron polynomial and extra plate capacitance of one build of the network.
+
+    The bootstrapped gate is open at the operating point, because its boost
+    exists only while the clock runs, so the plate capacitance is read on the
+    plain build, whose gates conduct there, for both builds.
+    """
+    ron, miss = fit_ron(*ron_points(text, build))
+    plate = figures(text, ["plate_cap_plain_ff"], "sampling_network")["plate_cap_plain_ff"]
+    extra = plate - params["c1_ff"] - params["c2_ff"]
+    if not -0.05 * plate < extra < 0.5 * plate:
+        raise BenchError(f"sampling_network: the plates read {plate:g} fF against C1 + C2 of "
+                         f"{params['c1_ff'] + params['c2_ff']:g} fF")
+    return dict(ron, plate_extra_ff=extra), miss
 
 
 def fit_corner(folder, header, netlist, cells=CELLS):
@@ -295,6 +381,8 @@ def derived(params, temp):
         "noise_uvrms": total * 1e6,
         "settle5_error_pct": model.settle_error_pct(params, model.PERIOD),
         "settle10_error_pct": model.settle_error_pct(params, model.FAST_PERIOD),
+        "ron_mid_ohm": float(model.on_resistance(params, 0.0)),
+        "track_tau_ns": float(model.tracking_tau(params, 0.0)) * 1e9,
     }
 
 

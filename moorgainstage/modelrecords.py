@@ -50,8 +50,7 @@ def linearity(params):
 
 
 def spectrum(params):
-    phase = 2 * np.pi * SPECTRUM_CYCLES * np.arange(SPECTRUM_SAMPLES) / SPECTRUM_SAMPLES
-    samples = model.sample(params, 0.25 * np.sin(phase))
+    samples = model.sine_samples(params, 0.25, SPECTRUM_CYCLES, SPECTRUM_SAMPLES)
     figures = sfdr(samples, signal_bin=SPECTRUM_CYCLES)
     return {"sfdr_db": figures.sfdr_db, "spur_bin": figures.spur_bin,
             "met": figures.sfdr_db >= SFDR_GOAL_DB}

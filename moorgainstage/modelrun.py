@@ -13,14 +13,17 @@ from .measure import MeasurementError, sfdr
 from .modelfit import BENCHES, BenchError, derived, fit_corner, run_deck
 
 RAMP_DECK = "benches/ramp.sp"
-RAMP_CELLS = ["ota", "cmfb", "bias", "refgen", "clkgen", "tgate", "caparray", "trimdac"]
+RAMP_CELLS = ["ota", "cmfb", "bias", "refgen", "clkgen", "switches", "topplate", "caparray", "trimdac"]
 RAMP_POINTS = 16
 # 15 warm-up periods instead of the ramp bench's 30, compared once at tt
 RAMP_WARM = 15
 
-# coherent full-scale sine for the SFDR, an odd number of cycles in the record
+# coherent full-scale sines for the SFDR, a long record at 0.39 MHz and the
+# short record of the sine bench at 2.34 MHz
 SINE_SAMPLES = 1024
 SINE_CYCLES = 79
+NYQUIST_SAMPLES = 32
+NYQUIST_CYCLES = 15
 FULL_SCALE_INPUT = 0.25          # V, differential input amplitude
 
 
@@ -46,8 +49,7 @@ def compare(params, vin, vout):
 
 
 def sine_sfdr(params, samples=SINE_SAMPLES, cycles=SINE_CYCLES, period=model.PERIOD):
-    phase = 2 * np.pi * cycles * np.arange(samples) / samples
-    output = model.sample(params, FULL_SCALE_INPUT * np.sin(phase), period)
+    output = model.sine_samples(params, FULL_SCALE_INPUT, cycles, samples, period)
     return sfdr(output, signal_bin=cycles).sfdr_db
 
 
@@ -69,6 +71,7 @@ def main():
         vin, vout = ramp_samples(folder / "ramp_samples.txt")
         model_error, ideal_error = compare(params, vin, vout)
         spectrum = sine_sfdr(params)
+        nyquist = sine_sfdr(params, NYQUIST_SAMPLES, NYQUIST_CYCLES)
     except (BenchError, MeasurementError, model.ModelError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
@@ -90,6 +93,7 @@ def main():
         "ideal_error_mv": ideal_error * 1e3,
         "match_ratio": model_error / ideal_error,
         "sfdr_db": spectrum,
+        "sfdr_nyquist_db": nyquist,
     })
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")

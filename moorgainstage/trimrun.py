@@ -14,7 +14,7 @@ from .trim import BITS, search
 
 ROOT = Path(__file__).resolve().parent.parent
 DECK = ROOT / "benches" / "trim.sp"
-CELLS = ["ota", "cmfb", "bias", "refgen", "clkgen", "tgate", "caparray", "trimdac"]
+CELLS = ["ota", "cmfb", "bias", "refgen", "clkgen", "switches", "topplate", "caparray", "trimdac"]
 KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice"
 MODELS = KIT / "models"
 

@@ -67,13 +67,35 @@ XMf2n x1 f1r vss vss sg13_lv_nmos w=0.5u l=0.13u       $ small, to limit crossba
 XMf2p x1 f1r vdd vdd sg13_lv_pmos w=1.2u l=0.13u
 
 * ---------------------------------------------------------------------------
+* Output hold
+* ---------------------------------------------------------------------------
+
+* The ADC samples the output on the rising clk edge, so p2 must stay closed
+* for a while after it. ckd follows ck down at once and up only after the
+* hold delay, and it ends p2 in place of ck.
+XMq1n q1a ck  vss vss sg13_lv_nmos w=0.5u l=0.13u       $ small, so the RC and not the inverter sets the delay
+XMq1p q1a ck  vdd vdd sg13_lv_pmos w=1.2u l=0.13u
+XRq1  q1a q1r vss rppd w=0.5u l=65u b=0                  $ about 3.5 ns of RC, 1.5 ns of output hold at ff_hot with margin
+XCq1  q1r vss cap_cmim w=7u l=7u
+XMq2n ckr q1r vss vss sg13_lv_nmos w=0.5u l=0.13u       $ small, to limit crossbar current on the slow ramp
+XMq2p ckr q1r vdd vdd sg13_lv_pmos w=1.2u l=0.13u
+
+* ckd = ck and delayed ck, by a nand and an inverter
+XMq3na q3s ck  vss vss sg13_lv_nmos w=1u l=0.13u
+XMq3nb ckn ckr q3s vss sg13_lv_nmos w=1u l=0.13u
+XMq3pa ckn ck  vdd vdd sg13_lv_pmos w=1.2u l=0.13u
+XMq3pb ckn ckr vdd vdd sg13_lv_pmos w=1.2u l=0.13u
+XMq4n ckd ckn vss vss sg13_lv_nmos w=1u   l=0.13u
+XMq4p ckd ckn vdd vdd sg13_lv_pmos w=2.5u l=0.13u
+
+* ---------------------------------------------------------------------------
 * Phase 2 side
 * ---------------------------------------------------------------------------
 
 * phase 2 nor
-XMr2pa r2s ck  vdd vdd sg13_lv_pmos w=4u l=0.13u       $ series pull-up, twice the inverter width
+XMr2pa r2s ckd vdd vdd sg13_lv_pmos w=4u l=0.13u       $ series pull-up, twice the inverter width
 XMr2pb f2  x1  r2s vdd sg13_lv_pmos w=4u l=0.13u
-XMr2na f2  ck  vss vss sg13_lv_nmos w=1u l=0.13u
+XMr2na f2  ckd vss vss sg13_lv_nmos w=1u l=0.13u
 XMr2nb f2  x1  vss vss sg13_lv_nmos w=1u l=0.13u
 
 * shared first stage

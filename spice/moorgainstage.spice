@@ -13,26 +13,10 @@ XCLK   vdd vss clk p1a p1 p1b p2 p2b                        clkgen
 XREF   vdd vss vocm vcmi                                    refgen
 XBIAS  vdd vss ibias ibt btail bncas bpcas vrep vnom1 vnom2 vcmi foldr bias
 
-* bottom plates to the inputs in p1, 2 kOhm at ss_cold
-XS1P   vinp  botp1 p1 p1b vdd vss tgate wn=64u wp=80u
-XS2P   vinp  botp2 p1 p1b vdd vss tgate wn=64u wp=80u
-XS1N   vinn  botn1 p1 p1b vdd vss tgate wn=64u wp=80u
-XS2N   vinn  botn2 p1 p1b vdd vss tgate wn=64u wp=80u
-
-* top plates to vcmi in p1a, PMOS half held off
-XTOPP  topp  vcmi  p1a vdd vdd vss tgate wn=4u wp=0.15u
-XTOPN  topn  vcmi  p1a vdd vdd vss tgate wn=4u wp=0.15u
-
-* amplify: C1 bottom plates shorted, C2 flipped onto the outputs
-* Both halves barely conduct at mid-supply at ss_cold, so these gates are
-* sized for 0.5 kOhm there, to keep their pole well above the loop's crossover.
-XA1    botp1 botn1 p2 p2b vdd vss tgate wn=250u wp=250u
-XA2P   botp2 voutp p2 p2b vdd vss tgate wn=250u wp=250u
-XA2N   botn2 voutn p2 p2b vdd vss tgate wn=250u wp=250u
-
-* reset of both OTA stages in p1
-XR1    o1p   o1n   p1 p1b vdd vss tgate wn=16u wp=32u     $ 6 kOhm at ss_cold against the Miller capacitors
-XRO    voutp voutn p1 p1b vdd vss tgate wn=64u wp=80u     $ 2 kOhm at ss_cold, a few ns into 1.5 pF
+* switches on both sides of the array
+XSW    vdd vss vinp vinn botp1 botp2 botn1 botn2 voutp voutn p1 p1b p2 p2b
++      switches
+XTOP   vdd vss topp topn vcmi o1p o1n p1a p1 p1b            topplate
 
 * core
 XCAP   topp topn botp1 botp2 botn1 botn2 vss                caparray

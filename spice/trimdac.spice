@@ -5,7 +5,7 @@
 * wpair, lpair and itail copy the OTA input pair (one device and its tail),
 * and the replica runs at 1/scale of it with the same current density.
 .subckt trimdac vdd vss ibt trim5 trim4 trim3 trim2 trim1 trim0 ioutp ioutn icm
-+ wpair=40u lpair=1u itail=150u scale=32
++ wpair=160u lpair=0.25u itail=150u scale=32
 
 * ---------------------------------------------------------------------------
 * Bias input and reference voltage

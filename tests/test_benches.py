@@ -73,7 +73,24 @@ def test_probe_merging_finds_a_changed_net():
     assert normalised(probed) != normalised(plain_moved)
 
 
+def defaults(path, name):
+    """Parameter defaults on the .subckt line of one subcircuit."""
+    text = path.read_text().replace("\n+", " ")
+    for line in text.splitlines():
+        words = line.split()
+        if words[:2] == [".subckt", name]:
+            return {k: value(v) for k, v in (w.split("=", 1) for w in words if "=" in w)}
+    raise ValueError(f"no subcircuit {name} in {path}")
+
+
 def test_loop_bench_copy_follows_the_top_level():
     product = normalised(subcircuit(ROOT / "spice" / "moorgainstage.spice", "moorgainstage"))
     probed = normalised(subcircuit(ROOT / "benches" / "loop.sp", "moorgainstage_probed"), gatescale=1)
+    switches = defaults(ROOT / "spice" / "switches.spice", "switches")
+    nodes, cell, parameters = product["XSW"]
+    product["XSW"] = (nodes, cell, {**switches, **parameters})
     assert probed == product
+
+
+def test_subcircuit_defaults_are_read():
+    assert defaults(ROOT / "spice" / "switches.spice", "switches") == {"wamp": pytest.approx(250e-6)}

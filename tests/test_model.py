@@ -9,6 +9,7 @@ import numpy as np
 import pytest
 
 from moorgainstage import model, modelfit, modelrun
+from moorgainstage.measure import sine_figures, sine_fit
 from moorgainstage.modelfit import BenchError
 
 CASES = Path(__file__).parent / "cases"
@@ -26,6 +27,9 @@ GM1 = 0.5e-3                  # S
 SLEW = 50.0                   # V/us
 CROSSOVER = 40.0              # MHz
 MARGIN = 65.0                 # deg
+GON_MID = 2.5                 # mS, plain-gate-like dip at vdd/2
+GON_CURVE = 400.0             # mS/V^2
+PLATE_FF = 2100.0             # fF of one side's plates
 
 
 def synthetic_outputs(**changes):
@@ -44,8 +48,18 @@ def synthetic_outputs(**changes):
     loop = "ugf_mhz = 55\npm_deg = 72\nloop_gain_10k_db = 60"
     amplify = (f"top_plate_p_ff = {TOP_FF}\ntop_plate_n_ff = {TOP_FF}\noutput_density_nv = 20\n"
                "op_vod_mv = 0.001\nop_cm_mv = 0.4\nop_cm1_mv = -0.3")
+    network = network_text()
     return {"caparray_ratio": caparray, "model_ota": ota, "trimdac_step": trimdac,
-            "ota_loop": loop, "model_amplify": amplify}
+            "ota_loop": loop, "model_amplify": amplify, "sampling_gate": network}
+
+
+def network_text(ron=lambda level: 1e3 / (GON_MID + GON_CURVE * level ** 2), builds=("boot", "plain")):
+    lines = [f"plate_cap_boot_ff = {PLATE_FF}", f"plate_cap_plain_ff = {PLATE_FF}"]
+    for j in range(modelfit.RON_POINTS):
+        level = (j - 7) * 0.025
+        for build in builds:
+            lines.append(f"ron {build} {j} level_v {level:.6g} ohm {ron(level):.9g}")
+    return "\n".join(lines)
 
 
 def synthetic_wave(slew=SLEW, crossover=CROSSOVER, margin=MARGIN, size=0.5):
@@ -187,6 +201,10 @@ def test_unusable_parameters_fail():
 
 def test_summary_of_signoff_sim():
     output = (CASES / "model_fit_summary.txt").read_text()
+    tracking = ", ".join(f"{name}={value}" for name, value in
+                         [("plate_extra_ff", 95.0), ("gon0_ms", 5.0)]
+                         + [(name, 0.0) for name in model.GON_NAMES[1:]])
+    output = output.replace("noise_uvrms=130.61", f"noise_uvrms=130.61, {tracking}")
     values = modelfit.read_summary(output)
     assert float(values["c1_ff"]) == pytest.approx(1002.6)
     assert model.check_parameters(values)["phase_margin_deg"] == pytest.approx(68.027)
@@ -294,6 +312,7 @@ def quiet(**changes):
     params = fitted()
     params.update(ota_even_per_v=0.0, ota_cubic_per_v2=0.0, slew_v_per_us=1e6,
                   crossover_mhz=500.0, phase_margin_deg=90.0)
+    params.update({name: 0.0 for name in model.GON_NAMES[1:]})
     params.update(changes)
     return params
 
@@ -408,16 +427,25 @@ def test_records_document_keeps_the_other_sections(tmp_path):
 
 def test_amplify_bench_switches_follow_the_top_level():
     def instances(path, names):
+        lines = []
+        for raw in path.read_text().splitlines():
+            line = raw.split("$")[0].rstrip()
+            if line.startswith("+") and lines:
+                lines[-1] += " " + line[1:]
+            else:
+                lines.append(line)
         found = {}
-        for line in path.read_text().splitlines():
-            words = line.split("$")[0].split()
+        for line in lines:
+            words = line.split()
             if words and words[0] in names:
-                found[words[0]] = (words[-3], sorted(w for w in words if "=" in w))
+                found[words[0]] = words[1:]
         return found
 
-    names = {"XS1P", "XS2P", "XS1N", "XS2N", "XTOPP", "XTOPN", "XA1", "XA2P", "XA2N", "XR1", "XRO"}
+    # the bench drives the C1 short through its step source, on net short
+    names = {"XSW", "XTOP"}
     product = instances(modelfit.ROOT / "spice" / "moorgainstage.spice", names)
     bench = instances(modelfit.ROOT / "benches" / "blocks" / "model_amplify.sp", names)
+    bench = {name: ["botn1" if node == "short" else node for node in nodes] for name, nodes in bench.items()}
     assert set(product) == names and bench == product
 
 
@@ -430,3 +458,129 @@ def test_deck_parameter_override(tmp_path):
     with pytest.raises(modelfit.BenchError):
         modelfit.deck_text(deck, tmp_path / "header.spice", tmp_path / "cells.spice",
                            params={"settle": 3})
+
+
+# ---------------------------------------------------------------------------
+# Tracking
+# ---------------------------------------------------------------------------
+
+FREQUENCY = 15 / 32 / model.PERIOD
+OMEGA = 2 * math.pi * FREQUENCY
+INSTANTS = np.arange(32) * model.PERIOD
+SIDE = 0.125                  # V, peak of one side
+CAPACITANCE = 2e-12           # F, one side's plates
+RON = 800.0                   # Ohm, so 100 + 800/2 Ohm into 2 pF is 1 ns
+
+
+def tracking(linear=0.0, square=0.0):
+    """Tracking parameters with G = G0 (1 + linear x + square x^2)."""
+    g0 = 1e3 / RON
+    params = {"c1_ff": 1000.0, "c2_ff": 1000.0, "plate_extra_ff": 0.0}
+    params.update({name: 0.0 for name in model.GON_NAMES})
+    params.update(gon0_ms=g0, gon1_ms_per_v=g0 * linear, gon2_ms_per_v2=g0 * square)
+    return params
+
+
+def projection(samples, order, kind):
+    basis = {"sin": np.sin, "cos": np.cos}[kind](order * OMEGA * INSTANTS)
+    return 2 / samples.size * float(np.sum(samples * basis))
+
+
+def one_side(params):
+    return model.track(params, lambda time: SIDE * np.sin(OMEGA * time), INSTANTS,
+                       model.sample_phase(model.PERIOD))
+
+
+def test_constant_tau_is_a_linear_lag():
+    params = tracking()
+    tau = 1e-9
+    assert model.tracking_tau(params, 0.1) == pytest.approx(tau)
+    plates = model.track_sine(params, 2 * SIDE, FREQUENCY, INSTANTS)
+    amplitude, phase, offset, residual = sine_fit(plates, 15)
+    assert phase == pytest.approx(-math.atan(OMEGA * tau), rel=1e-3)
+    assert amplitude == pytest.approx(2 * SIDE / math.hypot(1, OMEGA * tau), rel=1e-5)
+    assert np.max(np.abs(residual)) < 1e-9 and abs(offset) < 1e-9
+
+
+def test_steady_input_is_met_exactly():
+    params = tracking(linear=2.0)
+    level = model.track(params, lambda time: np.full_like(time, 0.1), INSTANTS[:3], 97e-9)
+    assert level == pytest.approx(0.1, abs=1e-12)
+
+
+@pytest.mark.parametrize("linear", [-1.0, 1.0])
+def test_tau_growing_with_level_gives_second_harmonic_per_side(linear):
+    # The plate lags by tau(x) dx/dt to first order in tau. With
+    # Ron = R0 / (1 + g x), tau = tau0 - (C R0 / 2) g x + ..., and
+    # x dx/dt = B^2 w sin(2wt) / 2 for x = B sin(wt), so the plate carries
+    # +(C R0 / 2) g B^2 w / 2 of sin(2wt). Higher terms of Ron give odd
+    # harmonics, or enter sin(2wt) at (g B)^2 / 4 of this, under 0.5 %. The
+    # lag of the fundamental turns the harmonic by about 3 w tau, 0.04 rad.
+    params = tracking(linear=linear)
+    expected = CAPACITANCE * RON / 2 * linear * SIDE ** 2 * OMEGA / 2
+    plates = one_side(params)
+    assert projection(plates, 2, "sin") == pytest.approx(expected, rel=0.03)
+    assert abs(projection(plates, 2, "cos")) < 0.08 * abs(expected)
+
+
+@pytest.mark.parametrize("square", [-8.0, 8.0])
+def test_square_term_gives_differential_third_harmonic(square):
+    # Ron = R0 / (1 + q x^2) = R0 (1 - q x^2 + q^2 x^4 - ...), and with
+    # x^2 dx/dt = B^3 w (cos wt - cos 3wt) / 4 and
+    # x^4 dx/dt = B^5 w (2 cos wt - 3 cos 3wt + cos 5wt) / 16, one side's
+    # plate carries -(C R0 / 2) (q B^3 w / 4 - 3 q^2 B^5 w / 16) of cos(3wt).
+    # The other side's x is negated, so the difference doubles it and the
+    # second harmonic cancels. A gate that conducts more away from vdd/2
+    # (q > 0) leads the third harmonic by 180 degrees.
+    params = tracking(square=square)
+    side = -CAPACITANCE * RON / 2 * (square * SIDE ** 3 * OMEGA / 4
+                                     - 3 * square ** 2 * SIDE ** 5 * OMEGA / 16)
+    plates = model.track_sine(params, 2 * SIDE, FREQUENCY, INSTANTS)
+    assert projection(plates, 3, "cos") == pytest.approx(2 * side, rel=0.03)
+    assert abs(projection(plates, 2, "sin")) < 1e-9
+    third = sine_figures(plates, 15).harmonics[1]
+    assert third.order == 3 and third.bin == 13
+    assert third.amplitude == pytest.approx(abs(2 * side), rel=0.03)
+
+
+def test_tracking_reaches_the_sampled_output():
+    params = quiet(plate_extra_ff=0.0, gon0_ms=1e3 / RON, gon2_ms_per_v2=8e3 / RON)
+    capacitance = (params["c1_ff"] + params["c2_ff"]) * 1e-15
+    side = -capacitance * RON / 2 * (8 * SIDE ** 3 * OMEGA / 4 - 3 * 64 * SIDE ** 5 * OMEGA / 16)
+    gain = 2 * (1 + model.transfer_terms(params)[0])
+    output = model.sine_samples(params, 2 * SIDE, 15, 32)
+    third = sine_figures(output, 15).harmonics[1].amplitude
+    assert third == pytest.approx(gain * abs(2 * side), rel=0.05)
+    flat = model.sine_samples(dict(params, gon2_ms_per_v2=0.0), 2 * SIDE, 15, 32)
+    assert sine_figures(flat, 15).sfdr_db > 150
+
+
+def test_ron_fit_reads_back_the_polynomial():
+    level, ohm = modelfit.ron_points(network_text(), "plain")
+    gon, worst = modelfit.fit_ron(level, ohm)
+    assert gon["gon0_ms"] == pytest.approx(GON_MID)
+    assert gon["gon2_ms_per_v2"] == pytest.approx(GON_CURVE)
+    assert abs(gon["gon1_ms_per_v"]) < 1e-6 and worst < 1e-6
+    params = fitted()
+    assert params["plate_extra_ff"] == pytest.approx(PLATE_FF - params["c1_ff"] - params["c2_ff"])
+    assert model.on_resistance(params, 0.1) == pytest.approx(1e3 / (GON_MID + GON_CURVE * 0.01))
+
+
+@pytest.mark.parametrize("ron", [
+    lambda level: 300 + 150 * (level > 0.06),
+    lambda level: 1 / (level - 0.2),
+    lambda level: float("nan") if level > 0.1 else 300.0,
+])
+def test_unusable_ron_fit_fails(ron):
+    with pytest.raises(BenchError):
+        modelfit.fit_ron(*modelfit.ron_points(network_text(ron), "boot"))
+
+
+def test_negative_conductance_or_missing_points_fail():
+    with pytest.raises(model.ModelError, match="Ron"):
+        model.check_tracking(tracking(linear=-8.0))
+    text = "\n".join(line for line in network_text().splitlines() if not line.startswith("ron boot 4 "))
+    with pytest.raises(BenchError, match="missing"):
+        modelfit.ron_points(text, "boot")
+    with pytest.raises(BenchError, match="span"):
+        modelfit.fit_ron(np.linspace(-0.1, 0.1, 15), np.full(15, 300.0))

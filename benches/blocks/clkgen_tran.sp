@@ -16,78 +16,32 @@ Rclk clks clk 50
 Xgen vdd 0 clk p1a p1 p1b p2 p2b clkgen
 
 * ---------------------------------------------------------------------------
-* Phase 1 loads
+* Phase loads
 * ---------------------------------------------------------------------------
 
-* input gates onto the C1 and C2 bottom plates
-Xin1 mid bp1 p1 p1b vdl 0 tgate wn=64u wp=80u
-Xin2 mid bp2 p1 p1b vdl 0 tgate wn=64u wp=80u
-Xin3 mid bp3 p1 p1b vdl 0 tgate wn=64u wp=80u
-Xin4 mid bp4 p1 p1b vdl 0 tgate wn=64u wp=80u
-Cbp1 bp1 0 1p
-Cbp2 bp2 0 1p
-Cbp3 bp3 0 1p
-Cbp4 bp4 0 1p
+* the switch cells of the macro on their capacitor and output loads
+Xsw  vdl 0 mid mid bp1 bp2 bp3 bp4 out1 out2 p1 p1b p2 p2b switches
+Xtop vdl 0 tp1 tp2 vcmi rs1 rs2 p1a p1 p1b topplate
+Cbp1 bp1  0 1p
+Cbp2 bp2  0 1p
+Cbp3 bp3  0 1p
+Cbp4 bp4  0 1p
+Cout1 out1 0 1p
+Cout2 out2 0 1p
+Ctp1 tp1  0 2p
+Ctp2 tp2  0 2p
+Crs1 rs1  0 1p
+Crs2 rs2  0 1p
 
-* reset gates across the first-stage and the output nodes
-Xrs1 mid rs1 p1 p1b vdl 0 tgate wn=250u wp=250u
-Xrs2 mid rs2 p1 p1b vdl 0 tgate wn=250u wp=250u
-Crs1 rs1 0 1p
-Crs2 rs2 0 1p
-
-* common-mode feedback switches
-Xcm11 mid cm11 p1 p1b vdl 0 tgate wn=0.5u wp=0.5u
-Xcm12 mid cm12 p1 p1b vdl 0 tgate wn=0.5u wp=0.5u
-Xcm13 mid cm13 p1 p1b vdl 0 tgate wn=0.5u wp=0.5u
-Xcm14 mid cm14 p1 p1b vdl 0 tgate wn=0.5u wp=0.5u
-Xcm15 mid cm15 p1 p1b vdl 0 tgate wn=0.5u wp=0.5u
-Xcm16 mid cm16 p1 p1b vdl 0 tgate wn=0.5u wp=0.5u
-Xcm17 mid cm17 p1 p1b vdl 0 tgate wn=0.5u wp=0.5u
-Xcm18 mid cm18 p1 p1b vdl 0 tgate wn=0.5u wp=0.5u
-Ccm11 cm11 0 100f
-Ccm12 cm12 0 100f
-Ccm13 cm13 0 100f
-Ccm14 cm14 0 100f
-Ccm15 cm15 0 100f
-Ccm16 cm16 0 100f
-Ccm17 cm17 0 100f
-Ccm18 cm18 0 100f
-
-* top-plate switches, NMOS only
-Xtp1 vcmi tp1 p1a vdl vdl 0 tgate wn=4u wp=0.15u
-Xtp2 vcmi tp2 p1a vdl vdl 0 tgate wn=4u wp=0.15u
-Ctp1 tp1 0 2p
-Ctp2 tp2 0 2p
-
-* ---------------------------------------------------------------------------
-* Phase 2 loads
-* ---------------------------------------------------------------------------
-
-* in-loop gates
-Xlp1 mid lp1 p2 p2b vdl 0 tgate wn=250u wp=250u
-Xlp2 mid lp2 p2 p2b vdl 0 tgate wn=250u wp=250u
-Xlp3 mid lp3 p2 p2b vdl 0 tgate wn=250u wp=250u
-Clp1 lp1 0 1p
-Clp2 lp2 0 1p
-Clp3 lp3 0 1p
-
-* common-mode feedback switches
-Xcm21 mid cm21 p2 p2b vdl 0 tgate wn=0.5u wp=0.5u
-Xcm22 mid cm22 p2 p2b vdl 0 tgate wn=0.5u wp=0.5u
-Xcm23 mid cm23 p2 p2b vdl 0 tgate wn=0.5u wp=0.5u
-Xcm24 mid cm24 p2 p2b vdl 0 tgate wn=0.5u wp=0.5u
-Xcm25 mid cm25 p2 p2b vdl 0 tgate wn=0.5u wp=0.5u
-Xcm26 mid cm26 p2 p2b vdl 0 tgate wn=0.5u wp=0.5u
-Xcm27 mid cm27 p2 p2b vdl 0 tgate wn=0.5u wp=0.5u
-Xcm28 mid cm28 p2 p2b vdl 0 tgate wn=0.5u wp=0.5u
-Ccm21 cm21 0 100f
-Ccm22 cm22 0 100f
-Ccm23 cm23 0 100f
-Ccm24 cm24 0 100f
-Ccm25 cm25 0 100f
-Ccm26 cm26 0 100f
-Ccm27 cm27 0 100f
-Ccm28 cm28 0 100f
+* both common-mode feedback cells
+Xcm1 vdl 0 cm11 cm12 ctl1 mid mid p1 p1b p2 p2b cmfb
+Xcm2 vdl 0 cm21 cm22 ctl2 mid mid p1 p1b p2 p2b cmfb
+Ccm11 cm11 0 1p
+Ccm12 cm12 0 1p
+Ccm21 cm21 0 1p
+Ccm22 cm22 0 1p
+Cctl1 ctl1 0 1p
+Cctl2 ctl2 0 1p
 
 * ---------------------------------------------------------------------------
 * Estimated wire load

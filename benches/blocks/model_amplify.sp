@@ -35,23 +35,13 @@ Vp2    p2    0 {vdd}
 Vp2b   p2b   0 0
 
 * --- stage around the OTA, as in the top level ------------------------------------
-XS1P   vinp  botp1 p1 p1b vdd vss tgate wn=64u wp=80u
-XS2P   vinp  botp2 p1 p1b vdd vss tgate wn=64u wp=80u
-XS1N   vinn  botn1 p1 p1b vdd vss tgate wn=64u wp=80u
-XS2N   vinn  botn2 p1 p1b vdd vss tgate wn=64u wp=80u
-XTOPP  topp  vcmi  p1a vdd vdd vss tgate wn=4u wp=0.15u
-XTOPN  topn  vcmi  p1a vdd vdd vss tgate wn=4u wp=0.15u
-
 * The C1 short carries the step in series, so the loop sees the same gate and
 * the step moves the C1 bottom plates as the amplify phase does. Each half of
 * the step is its own source, so their middle keeps the common mode.
-XA1    botp1 short p2 p2b vdd vss tgate wn=250u wp=250u
+XSW    vdd vss vinp vinn botp1 botp2 short botn2 voutp voutn p1 p1b p2 p2b switches
+XTOP   vdd vss topp topn vcmi o1p o1n p1a p1 p1b topplate
 Vstepp short middle dc 0 ac 0 pwl(0 0 {tstep} 0 {tstep+1n} {-step/2} {tback} {-step/2} {tback+1n} 0)
 Vstepn middle botn1 dc 0 ac 0 pwl(0 0 {tstep} 0 {tstep+1n} {-step/2} {tback} {-step/2} {tback+1n} 0)
-XA2P   botp2 voutp p2 p2b vdd vss tgate wn=250u wp=250u
-XA2N   botn2 voutn p2 p2b vdd vss tgate wn=250u wp=250u
-XR1    o1p   o1n   p1 p1b vdd vss tgate wn=16u wp=32u
-XRO    voutp voutn p1 p1b vdd vss tgate wn=64u wp=80u
 
 XCAP   topp topn botp1 botp2 botn1 botn2 vss caparray
 XOTA   vdd vss topn topp voutp voutn o1p o1n foldp foldn cm1 cm2 btail ibias bncas bpcas ota
@@ -101,6 +91,13 @@ Rhp    hp topp 100meg noisy=0
 Rhn    hn topn 100meg noisy=0
 Rhmid  middle vocm 100meg noisy=0
 
+* The bootstrapped input gates close only with the clock running, so for the
+* capacitance run the bottom plates are held on the inputs through 1 kOhm.
+Rholdp1 botp1 vinp 1e12
+Rholdp2 botp2 vinp 1e12
+Rholdn1 botn1 vinn 1e12
+Rholdn2 botn2 vinn 1e12
+
 * opposite currents into the top plates, off until the capacitance run
 Iinjp  0 topp dc 0 ac 0
 Iinjn  0 topn dc 0 ac 0
@@ -117,7 +114,15 @@ alter vp2b dc = $&supply
 alter @iinjp[acmag] = 1
 alter @iinjn[acmag] = 1
 alter @iinjn[acphase] = 180
+alter rholdp1 = 1k
+alter rholdp2 = 1k
+alter rholdn1 = 1k
+alter rholdn2 = 1k
 ac lin 1 1meg 1meg
+alter rholdp1 = 1e12
+alter rholdp2 = 1e12
+alter rholdn1 = 1e12
+alter rholdn2 = 1e12
 let top_p = -1/(2*pi*1e6*imag(v(topp)))
 let top_n = 1/(2*pi*1e6*imag(v(topn)))
 let top_plate_p_ff = top_p*1e15

@@ -5,7 +5,8 @@ ota differential loop gain
 
 * Only the ota cell is supplied, so the bias and switch cells are included here
 .include spice/bias.spice
-.include spice/tgate.spice
+.include spice/switches.spice
+.include spice/topplate.spice
 
 * --- supply and references --------------------------------------------------------
 Vdd    vdd   0 {vdd}
@@ -48,9 +49,7 @@ XC2P   inn c2p cap_cmim w=25.8u l=25.8u
 XC2N   inp c2n cap_cmim w=25.8u l=25.8u
 XC1P   inn c1p cap_cmim w=25.8u l=25.8u
 XC1N   inp c1n cap_cmim w=25.8u l=25.8u
-XA1    c1p c1n p2 p2b vdd vss tgate wn=250u wp=250u
-XA2P   c2p lp  p2 p2b vdd vss tgate wn=250u wp=250u
-XA2N   c2n ln  p2 p2b vdd vss tgate wn=250u wp=250u
+XSW    vdd vss vocm vocm c1p c2p c1n c2n lp ln p1 p1b p2 p2b switches
 XCLP   lp  vss cap_cmim w=25.8u l=25.8u
 XCLN   ln  vss cap_cmim w=25.8u l=25.8u
 
@@ -66,10 +65,7 @@ XCS1P  cm1 o1p cap_cmim w=11.5u l=11.5u
 XCS1N  cm1 o1n cap_cmim w=11.5u l=11.5u
 
 * --- gates held off in the amplify phase -------------------------------------------------
-XR1    o1p o1n  p1  p1b vdd vss tgate wn=16u wp=32u
-XRO    lp  ln   p1  p1b vdd vss tgate wn=64u wp=80u
-XTOPP  inn vcmi p1a vdd vdd vss tgate wn=4u wp=0.15u
-XTOPN  inp vcmi p1a vdd vdd vss tgate wn=4u wp=0.15u
+XTOP   vdd vss inn inp vcmi o1p o1n p1a p1 p1b topplate
 
 * The top plates are held near vcmi through 1 GOhm from a bench-side DC servo, which
 * stands in for the charge that holds them in the switched circuit.

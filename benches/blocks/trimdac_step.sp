@@ -29,24 +29,26 @@ VON       ioutn     0         0.25
 VCM       icm       0         0.8
 
 XDAC vdd 0 ibt trim5 trim4 trim3 trim2 trim1 trim0 ioutp ioutn icm trimdac
++    wpair=160u lpair=0.25u
 
 * ---------------------------------------------------------------------------
 * Input pair device at 75 uA
 * ---------------------------------------------------------------------------
 
-* The 75 uA device sets the source. Two copies on that source, gates 0.5 mV
-* either side of vcmi, give gm at fixed Vsd.
+* The 75 uA device sets the source, half the tail, with its bulk at vdd as in
+* the OTA. Two copies on that source, gates 0.5 mV either side of vcmi, give
+* gm at fixed Vsd.
 IPAIR     0         source    75u
 VGATE     gate      0         {vdd/4}
 VDRAIN    drain     0         0.25
-XMPAIR    drain     gate      source    source  sg13_lv_pmos w=40u l=1u ng=8
+XMPAIR    drain     gate      source    vdd     sg13_lv_pmos w=160u l=0.25u ng=16
 ECOPY     copy      0         source    0       1
 VGLOW     gatelow   gate      -0.5m
 VGHIGH    gatehigh  gate      0.5m
 VDLOW     drainlow  0         0.25
 VDHIGH    drainhigh 0         0.25
-XMLOW     drainlow  gatelow   copy      copy    sg13_lv_pmos w=40u l=1u ng=8
-XMHIGH    drainhigh gatehigh  copy      copy    sg13_lv_pmos w=40u l=1u ng=8
+XMLOW     drainlow  gatelow   copy      vdd     sg13_lv_pmos w=160u l=0.25u ng=16
+XMHIGH    drainhigh gatehigh  copy      vdd     sg13_lv_pmos w=160u l=0.25u ng=16
 
 .control
 op

@@ -16,12 +16,12 @@ subcircuit under `spice/`. The top level `spice/moorgainstage.spice` wires them
 together.
 
 ```
-              ┌─────────┐ bottom ┌──────────┐  top   ┌─────────┐
- vinp, vinn ──┤ tgate p1├───────►│ caparray ├───────►│   ota   ├──┬──► voutp, voutn
-              └─────────┘        └──┬────┬──┘ plates └─┬──┬──┬─┘  │
-                       vcmi, p1a ───┘    └── C2 in p2 ─┼──┼──┼────┘
-                                                       │  │  └── trimdac ◄── trim[5:0]
- clk ───► clkgen ──► p1a p1 p1b p2 p2b        cmfb (1) ┘  └ cmfb (2)
+              ┌──────────┐ bottom ┌──────────┐  top   ┌──────────┐   ┌─────────┐
+ vinp, vinn ──┤ switches ├───────►│ caparray ├───────►│ topplate ├──►│   ota   ├──┬──► voutp, voutn
+              └────┬─────┘ plates └──────────┘ plates └────┬─────┘   └─┬──┬──┬─┘  │
+                   └──── C2 flipped onto the outputs in p2 ─┼──────────┼──┼──┼────┘
+                                               vcmi, p1a ───┘          │  │  └── trimdac ◄── trim[5:0]
+ clk ───► clkgen ──► p1a p1 p1b p2 p2b                       cmfb (1) ─┘  └─ cmfb (2)
  ibias ─► bias ────► ota, trimdac
  refgen ──────────► vocm (vdd/2), vcmi (vdd/4)
 ```
@@ -32,8 +32,9 @@ together.
 | cmfb     | switched-capacitor common-mode feedback, used for both stages           |
 | bias     | mirrors from the 10 uA ibias input                                      |
 | refgen   | rppd divider for vocm and vcmi with cap_cmim decoupling                 |
-| clkgen   | cross-coupled NOR non-overlap generator with the advanced phase p1a     |
-| tgate    | transmission gate with parameters wn and wp                             |
+| clkgen   | cross-coupled NOR non-overlap generator with the advanced phase p1a and the output hold delay |
+| switches | four bootstrapped input gates, the three amplify gates and the output reset, on the bottom-plate side of the array |
+| topplate | the two top-plate switches to vcmi and the first-stage reset, at the OTA's input edge |
 | caparray | the four 1 pF units at the centre of a 4 x 4 array, twelve dummies around them |
 | trimdac  | 6-bit binary-weighted current DAC with a gm-tracking unit current       |
 | trim_sar | successive-approximation trim controller in SystemVerilog (rtl/), not placed in the macro |
@@ -51,10 +52,12 @@ The pins of the macro are listed in the following table.
 | ibias         | input     | 10 uA sunk by the macro |
 | trim5 ... trim0 | input   | static offset trim code, CMOS levels, a higher code moves the output offset up |
 
-The output is valid at the end of p2, which is the rising edge of clk. The ADC
-must sample on that edge. The output is held for at least 1.0 ns after the
-edge (row output_hold), until the reset of p1 starts to pull voutp and voutn
-together.
+The output is valid at the end of p2, which is the rising edge of clk, and the
+ADC samples on that edge. p2 stays closed for a fixed delay after the edge,
+and voutp - voutn stays within half an LSB (0.49 mV) of its value at the edge
+for at least 1.5 ns at every corner (row output_hold, measured on the output
+at both full-scale samples). The input gates are bootstrapped, so a moving
+input near fs/2 is sampled with the SFDR of row sfdr_nyquist.
 
 ## 3 Results
 
@@ -131,6 +134,13 @@ corners are recorded in `doc/crossings.rst`, the review findings in
 
 ## 4 Use
 
+A new checkout needs two commands first. `make sim` draws the OTA, the CMFB
+cell and the capacitor array in Magic, extracts them, merges the OTA's
+fingers and runs the 16-point ramp through the whole macro at tt and 27 C.
+`make test` runs the pytest tests of the measurements, parsers and fit in a
+few seconds. Every command that simulates the macro builds the layouts and
+the merged netlist first when they are missing or older than their sources.
+
 The main commands are listed in the following table.
 
 | Command | Action |
@@ -142,6 +152,7 @@ The main commands are listed in the following table.
 | `make logic` | trim controller testbench and reset test in Icarus |
 | `make flow` | trim controller through the OpenROAD flow at the slow and fast corners |
 | `make crossings` | short benches at the crossings of the ranges, recorded in `doc/crossings.rst` |
+| `make test` | pytest tests of the product code |
 | `make check` | tests, sign-off of every configuration, pending list |
 
 `make sim` takes a process (tt, ss or ff) and runs the locked corner of that
