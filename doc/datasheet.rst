@@ -51,15 +51,12 @@ trim5 to trim0 input     static trim code, CMOS levels, mid code 32 after reset
 
 clk high is the sample phase p1 and clk low the amplify phase p2. The output
 is valid at the end of p2, which is the rising edge of clk, and the ADC must
-sample on that edge. The timing figures are listed in the following table
-(the sign-off run of commit d2a3236, worst of the four corners).
+sample on that edge. p2 stays closed for a fixed delay after the edge, and
+voutp - voutn stays within half an LSB (0.49 mV) of its value at the edge
+for the time listed as output hold. The timing figures are listed in the
+following table (@RUN@, worst of the four corners).
 
-=========================================== ========= ============ ======
-Parameter                                   Limit     Worst figure Corner
-=========================================== ========= ============ ======
-p1a below vcmi before p1 or p1b moves 10 %  >= 0 ns   0.682 ns     ff_hot
-output held after the rising clk edge       >= 1.0 ns 1.66 ns      ff_hot
-=========================================== ========= ============ ======
+@TIMINGTABLE@
 
 3 Operating range
 =================
@@ -213,7 +210,30 @@ phase margin is at least 61 deg (ff_hot) and that of the common-mode loops at le
 
 .. image:: plots/loop_tt.png
 
-8 Model
+8 Sampling a moving input
+=========================
+
+Each input gate is an NMOS whose gate is lifted to the input plus a boost
+stored on a 0.4 pF cap_cmim, so its gate-to-source voltage stays near 0.82 V
+at ss_cold and 0.91 V at ff_hot wherever the input is. A coherent full-scale
+sine of 15 cycles in 32 samples (2.34 MHz at 5 MS/s) through 100 Ohm per side
+is sampled as listed in the following table (@RUN@, bench sfdr, the
+whole macro at reltol 1.5e-4 and a 1 ns step).
+
+@SFDRTABLE@
+
+The same bench at half the tolerances (reltol 7.5e-5, 0.5 ns) read
+@HALVED@. The former transmission gates gave 40 dB at ss_cold.
+
+The boost circuit keeps every device of the switches block within the
+supply, its junctions reverse-biased and no gate beyond the supply over an
+unformed channel, except on the edges of its sequence logic, where the stress
+bench reads the figures of the following table (@RUN@). The two rows that
+are missed stand in the pending list.
+
+@STRESSTABLE@
+
+9 Model
 =======
 
 The error-and-noise model (moorgainstage/model.py) gives the sampled output as
@@ -240,8 +260,8 @@ long for CI, a 1024-point linearity sweep, a long spectrum near fs/2 and the
 settling against the sample rate from 5 to 20 MS/s, are in
 doc/model_records.rst.
 
-9 Layout
-========
+10 Layout
+=========
 
 The drawn blocks are listed in the following table (the sign-off run of commit d2a3236).
 

@@ -260,7 +260,7 @@ The findings are listed in the following table.
      - The settling row runs code 32 alone, and codes 0, 24, 40 and 63 each
        run on their own under the project row settling_codes.
      - In the sign-off run of commit d2a3236 one settle run took 50 s and one settle_codes
-       run 56 s on average (section 8).
+       run 56 s on average (section 9).
 
 6 Corner closure and the drawn core
 ===================================
@@ -328,10 +328,10 @@ it.
      - risks the CI time
      - Warm-up periods of gain and settle cut, settle split by code, merged
        extracted OTA, and reltol 3e-4 with 2 ns steps in the transient
-       benches and the trim run, each against its long form once (section 8).
+       benches and the trim run, each against its long form once (section 9).
      - The whole CI on a clean clone of commit d2a3236 took 16 minutes on 8
        cores and 119 minutes of CPU (7,127 s), of which the macro's bench
-       runs take 116 minutes (section 8, after the tolerance change of
+       runs take 116 minutes (section 9, after the tolerance change of
        failure note 2.12).
    * - C-7
      - The output common mode had no row and read up to +19.9 mV at ss_hot.
@@ -399,7 +399,145 @@ table.
        keeping the larger residual).
      - trim_sar_neighbour: pass, caught by spec:logic_bench: 74 (at most 0) at tt
 
-8 Run times
+8 Findings of the review of the hard macro
+==========================================
+
+A designer's review of the signed-off design and a reading of the plan for
+the hard macro found the cases below. The runs named here were made on the
+commit that carries the fix, and the sign-off figures come from
+@RUN@.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 30 12 25 25
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test and result
+   * - DR-13
+     - p2 opened 0.36 to 0.70 ns after the rising clk edge, and the output
+       had moved 9.2 mV 0.25 ns after it at ff_hot, while row output_hold
+       timed p1 and p1b and read 1.66 ns.
+     - blocks the output's use by the ADC
+     - clkgen ends p2 from ckd, the clock delayed by about 3.5 ns of RC on
+       its rising edge only. The row now reads voutp - voutn at both
+       full-scale samples, to the first move of 0.49 mV, at least 1.5 ns,
+       with time points every 25 ps for 4 ns after each edge.
+     - output_hold @HOLD@. The 25 ps points against the bench's plain 2 ns
+       step read 3.716 and 3.716 ns at ss_cold (sim ramp ss_cold, 88.6 and
+       82.0 s of CPU on a 20-period cut of the ramp).
+   * - DR-14
+     - A full-scale sine at 2.34 MHz gave an SFDR of 40 dB at ss_cold, the
+       input gates barely conducting at mid-supply.
+     - blocks use with an AC input
+     - Bootstrapped NMOS input gates (switches.spice) with a boost of
+       0.82 V at ss_cold, and project row sfdr_nyquist on a sine bench of
+       the whole macro.
+     - sfdr_nyquist @SFDR@. The stated tolerances (reltol 1.5e-4, 1 ns)
+       against half of them read @HALVED@.
+   * - DR-20
+     - The finger merge folded every MOS with the same terminals, so 63
+       unit sources of a drawn trim DAC would have become 6 devices.
+     - costs mismatch truth
+     - The merge reads the schematic and keeps its instance count for every
+       group of parallel devices, with equal shares of fingers, width and
+       junction areas.
+     - pytest: two instances of two fingers each give two devices of ng=2,
+       and a group on one side only or an uneven split fails. The merged
+       OTA is unchanged at 16 devices.
+   * - DR-21
+     - At 0.31 MHz the macro's third harmonic stood about 5 dB above that of
+       the input network alone.
+     - blocked sfdr_nyquist at ss_cold
+     - No second mechanism exists (failure note 1.17). The 250 um amplify
+       gates add about 270 fF of linear load per bottom plate and raise the
+       tracking term by 1.7 dB at every frequency, and the remaining 3.5 dB
+       came from comparing 0.3125 MHz with 0.469 MHz. The model's network
+       bench carries the amplify gates' load.
+     - Short benches at ss_cold on the signed-off design, 3 cycles in 32: the
+       macro -53.8 dBc, the network -55.5 dBc, the macro with the input
+       held during p1 -119 dBc, with an ideal OTA -53.8 dBc, with ideal
+       amplify switches -55.5 dBc, and with 268 fF in their place -53.8 dBc.
+   * - DR-22
+     - A boost of 0.64 V at ss_cold puts the gate 1.6 to 1.9 V above vss at
+       ff_hot, and a release from p1a races the top-plate switch.
+     - blocks reliability and the sampling instant
+     - The boost is joined to the gate and released in a fixed sequence
+       from p1 and p1b (failure note 1.18), and released from p1 one gate
+       after pairup falls. Row clock_lead times the boosted gates against
+       p1a, row input_release holds them off before p2 rises, and the stress
+       bench prints the worst terminal pairs of the 46 devices of the
+       switches block over a period with both inputs at the extremes.
+     - clock_lead @LEAD@, input_release @RELEASE@. Stress:
+       boost_oxide @OXIDE@, boost_pairs @PAIRS@ and boost_junctions
+       @JUNCTIONS@, both listed after the attempts in the table below.
+   * - DR-23
+     - A 3 dB agreement near fs/2 compares numerics, the bootstrapped
+       harmonics lying near 1 uV.
+     - costs the model's credibility
+     - The model gains a tracking stage whose Ron(v) is fitted on the
+       bootstrapped gate (bench sampling_gate), and it is checked on the
+       network built with transmission gates, where the term is large. The
+       agreement is a harmonic amplitude, within 3 dB or 5 uV.
+     - tracking_plain @TRACK@, model_harmonic @MODELH@.
+
+The minor findings of the review were closed as follows. The noise row runs
+at codes 0 and 63 at 125 C as well (row noise_codes, @NOISE@). The model's
+DAC bench uses the macro's 160/0.25 um pair with its bulk at vdd. The trim
+step over temperature is held at every corner by a bench of the DAC with a
+copy of the input pair (row trim_step_temp, @STEP@). The top-plate switch
+is a plain NMOS in the new top-plate cell.
+
+The device voltages of the switches block were brought down in the
+following recorded attempts, each a stress run at ff_hot (and at ss_cold from
+the fifth on); the figures are the worst pair voltage, the worst junction
+forward bias and the worst gate-to-bulk voltage beyond vdd without a channel.
+The first four attempts counted a channel as formed from 0.2 V of gate drive,
+which passes a gate moving between vdd and vdd + 0.2 V, and the later ones
+from any positive drive.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 44 20 20
+
+   * - Attempt
+     - Change
+     - ff_hot
+     - ss_cold
+   * - 1
+     - PMOS recharge of the boost node, every device switched from p1 and p1b
+     - 1.835 V, 531 mV, 177 mV
+     - not run
+   * - 2
+     - transmission gate lifting the low plate at the start of p1
+     - 1.949 V, 256 mV, 197 mV
+     - not run
+   * - 3
+     - NMOS recharge pumped to 2 vdd, low plate released 0.5 ns late
+     - 1.404 V, 101 mV, 181 mV
+     - not run
+   * - 4
+     - pump and pair capacitors driven in sequence by NAND gates
+     - 1.458 V, 134 mV, 115 mV
+     - not run
+   * - 5
+     - delays made of inverters into capacitors, pump at 0.65 vdd, release
+       from p1
+     - 1.352 V, 64 mV, 0
+     - 1.474 V, 413 mV, 0
+   * - 6
+     - low plate released 1.2 ns after p1b falls and 0.2 ns after it rises
+     - 1.349 V, 95 mV, 0
+     - 1.204 V, 79 mV, 0
+   * - 7
+     - PMOS holding the cascode of the gate pull-down at vdd, short
+       channels on the slow side of the late delay, stronger late driver
+     - 1.350 V, 40 mV, 0
+     - 1.154 V, 74 mV, 0
+
+9 Run times
 ===========
 
 The wall time of each bench run in the sign-off run of commit d2a3236 is listed

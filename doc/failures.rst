@@ -246,6 +246,21 @@ worst pair is now 29 mV above vdd at ff_hot and 74 mV above it at ss_cold,
 and the worst junction is forward-biased by 40 mV and 74 mV, in both cases
 on the edges of the sequence logic. These stay in the pending list.
 
+1.19 Trimmed offset over the supply, new dice
+---------------------------------------------
+
+The first sign-off run with the boosted gates read -0.515 mV for the trimmed
+offset at 1.08 and 1.32 V (3 sigma of 12 dice at tt) against the project's
+0.5 mV, where the signed-off design read 0.40 mV. The new devices change the
+order of the mismatch draws, so the 12 dice are new ones. The residual of
+each die grows by 30 to 80 % at one end of the supply, as it did before.
+Three changes were run on the first two dice (sim trim tt, two samples), and
+each read the same residuals within 0.007 mV: the default charge tolerance
+(-0.2529 and -0.1891 mV), top-plate switches of 2 um instead of 4 um (-0.2295
+and -0.1914 mV) and a clkgen without the hold delay (-0.2528 and -0.1892 mV).
+None of the new circuits sets the supply dependence, so the row stands in the
+pending list with its figure.
+
 2 Testbenches
 =============
 
@@ -374,6 +389,35 @@ With ``tran 2n`` the noise bench stopped with its operating point more than
 ``tran`` line as its grid and the bench reads the end of p1 by its index on a
 1 ns grid. The noise bench now keeps a 1 ns output step and limits its
 internal steps to 2 ns with the fourth argument of ``tran``.
+
+2.14 Sign-off CPU with the boosted gates
+---------------------------------------
+
+The boost circuits and their sequence logic added about 80 devices and some
+six clock events a period, and a transient of the whole macro took about 1.8
+times its former CPU time (a 20-period cut of the ramp at ss_cold, 82 s
+against 45 s). A charge tolerance of 30 fC in place of 10 fC and the KLU
+solver in the transient decks took about a quarter of it back, with ramp
+samples within 1 uV, gain errors within 0.00002 % and trim residuals within
+0.0003 mV of the long form. A tolerance of 0.1 pC saved more but stopped a
+gain run at ss_hot with a time step too small at the node ibias, and 30 fC
+stopped the ramp at tt the same way, 1.5 ns after a rising clk edge, where p2
+opens. The bias source of the fixture now carries the 100 fF of a host's bias
+line, and with it or with KLU that ramp runs through. The first whole run on
+the new circuit took 218 minutes of CPU and 36 minutes on 8 cores, against
+the budget of 200 minutes and 30 minutes.
+
+2.15 Sine warm-up and tolerance
+-------------------------------
+
+After 30 warm-up periods the references of the macro still settle, and the
+carrier of the sine moved by 0.2 mV over the record at ss_cold, which put a
+-84 dBc pair into the bins of orders 14 and 16. With reltol 3e-4 and a 2 ns
+step a fourth harmonic of 9 uV at ss_cold came from the integration, and the
+model's harmonics (about 2.8 uV) then missed by 10 dB. The sine bench runs at
+reltol 1.5e-4 and 1 ns, which read 99.9 dB and a third harmonic of 1.3 uV
+there, and the model is compared on orders 2 to 9. Ninety warm-up periods
+removed the pair as well, but cost 60 % more CPU on each of eight runs.
 
 3 Layout
 ========

@@ -125,6 +125,21 @@ def step_wave(path):
     return time, output
 
 
+def numbered_samples(path, bench, points):
+    """Second and third column of a file of rows 'k input output', k = 0 .. points - 1."""
+    path = Path(path)
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise BenchError(f"{bench}: cannot read {path.name} ({error})") from None
+    if data.shape != (points, 3) or not np.all(np.isfinite(data)):
+        raise BenchError(f"{bench}: {path.name} holds {data.shape[0]} rows, expected "
+                         f"{points} of three numbers")
+    if list(data[:, 0]) != list(range(points)):
+        raise BenchError(f"{bench}: {path.name} does not hold samples 0 to {points - 1} in order")
+    return data[:, 1], data[:, 2]
+
+
 def ron_points(text, build):
     """Level from vdd/2 and on-resistance of one input gate of a build."""
     points = {}

@@ -10,7 +10,7 @@ import numpy as np
 
 from . import model
 from .measure import MeasurementError, sfdr
-from .modelfit import BENCHES, BenchError, derived, fit_corner, run_deck
+from .modelfit import BENCHES, BenchError, derived, fit_corner, numbered_samples, run_deck
 
 RAMP_DECK = "benches/ramp.sp"
 RAMP_CELLS = ["ota", "cmfb", "bias", "refgen", "clkgen", "switches", "topplate", "caparray", "trimdac"]
@@ -29,16 +29,7 @@ FULL_SCALE_INPUT = 0.25          # V, differential input amplitude
 
 def ramp_samples(path):
     """Differential input and output of the 16 ramp samples."""
-    try:
-        data = np.loadtxt(path, ndmin=2)
-    except (OSError, ValueError) as error:
-        raise BenchError(f"ramp: cannot read {path.name} ({error})") from None
-    if data.shape != (RAMP_POINTS, 3) or not np.all(np.isfinite(data)):
-        raise BenchError(f"ramp: {path.name} holds {data.shape[0]} rows, expected "
-                         f"{RAMP_POINTS} of three numbers")
-    if list(data[:, 0]) != list(range(RAMP_POINTS)):
-        raise BenchError(f"ramp: {path.name} does not hold samples 0 to {RAMP_POINTS - 1} in order")
-    return data[:, 1], data[:, 2]
+    return numbered_samples(path, "ramp", RAMP_POINTS)
 
 
 def compare(params, vin, vout):

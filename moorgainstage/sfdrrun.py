@@ -13,7 +13,7 @@ import numpy as np
 from . import model
 from .measure import MeasurementError, sine_figures
 from .modelfit import (BUILDS, BenchError, FitError, capacitances, figures, fit_corner,
-                       network_parameters, network_samples, run_deck)
+                       network_parameters, network_samples, numbered_samples, run_deck)
 
 SINE_DECK     = "benches/sfdr.sp"
 NETWORK_DECK  = "benches/blocks/sampling_network.sp"
@@ -44,16 +44,7 @@ TOLERANCES = {"stated": {"reltol": 1.5e-4, "tmax": "1n"},
 
 def sine_record(path):
     """Differential input and output of the sine samples, in order."""
-    try:
-        data = np.loadtxt(path, ndmin=2)
-    except (OSError, ValueError) as error:
-        raise BenchError(f"sfdr: cannot read {Path(path).name} ({error})") from None
-    if data.shape != (POINTS, 3) or not np.all(np.isfinite(data)):
-        raise BenchError(f"sfdr: {Path(path).name} holds {data.shape[0]} rows, expected "
-                         f"{POINTS} of three numbers")
-    if list(data[:, 0]) != list(range(POINTS)):
-        raise BenchError(f"sfdr: {Path(path).name} does not hold samples 0 to {POINTS - 1} in order")
-    return data[:, 1], data[:, 2]
+    return numbered_samples(path, "sfdr", POINTS)
 
 
 def harmonic_miss_db(model_amplitude, transistor_amplitude, floor=MISS_FLOOR):

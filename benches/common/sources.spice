@@ -5,9 +5,10 @@
 * The deck that includes it drives vdd, the clock source clks and the
 * differential input vdiff, sets the parameter code, and places the macro.
 
-* bias current
+* bias current, with the capacitance of the host's bias line
 Ibias  vdd    ibias  10u
 Rbias  vdd    ibias  10Meg
+Cbias  ibias  0      100f
 
 * clock through 50 Ohm
 Rclk   clks   clk    50

@@ -56,8 +56,9 @@ The output is valid at the end of p2, which is the rising edge of clk, and the
 ADC samples on that edge. p2 stays closed for a fixed delay after the edge,
 and voutp - voutn stays within half an LSB (0.49 mV) of its value at the edge
 for at least 1.5 ns at every corner (row output_hold, measured on the output
-at both full-scale samples). The input gates are bootstrapped, so a moving
-input near fs/2 is sampled with the SFDR of row sfdr_nyquist.
+at both full-scale samples; @HOLD@ in @RUN@). The input gates are
+bootstrapped, so a moving input near fs/2 is sampled linearly (row
+sfdr_nyquist, @SFDR@).
 
 ## 3 Results
 
