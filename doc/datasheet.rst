@@ -30,7 +30,7 @@ The OTA, the two CMFB cells and the capacitor array are drawn. The clock
 generator, the bottom-plate switches, the top-plate switches, the bias block,
 the references and the trim DAC are hand-written SPICE subcircuits, simulated
 with junction areas and estimated wire loads. Every figure of this datasheet names the run that made it. The
-sign-off figures come from the sign-off run of commit d2a3236, a run of ``make check`` on a clean clone
+sign-off figures come from @RUN@, a run of ``make check`` on a clean clone
 with the extracted OTA, CMFB cells and capacitor array.
 
 2 Pins and timing
@@ -100,7 +100,9 @@ error-and-noise model fitted at that corner.
 
 .. include:: results.rst
 
-Every row of the table is met, and signoff/pending is empty.
+Every row of the table is met except those marked as missed, which stand in
+signoff/pending with their reasons: the device voltages of the boost
+circuit (section 8) and the trimmed offset over the supply (section 5).
 
 The stretch row settling_10msps is met on the transistors at tt, and the model
 meets 0.05 % at 10 MS/s at every corner (row model_settle10).
@@ -108,8 +110,8 @@ meets 0.05 % at 10 MS/s at every corner (row model_settle10).
 5 Offset and trim
 =================
 
-The untrimmed input offset reads -2.74 mV (3 sigma of 12 mismatch
-samples at tt, the sign-off run of commit d2a3236). The trim DAC steers 63 unit currents between the two
+The untrimmed input offset reads @UNTRIMMED@ (3 sigma of 12 mismatch
+samples at tt, @RUN@). The trim DAC steers 63 unit currents between the two
 folding nodes, and its unit current comes from a gm replica of the input pair
 driven by an ibias current in an rppd resistor, so the input-referred step
 follows the pair over temperature and not the supply. The step is about
@@ -121,22 +123,25 @@ each bit from the MSB down by the sign of the averaged output offset and ends
 by comparing the final code with its upper neighbour, keeping the smaller
 residual. Because one step at the output (0.8 mV) is smaller than one ADC LSB
 (0.98 mV), each decision averages 64 conversions with the stage's own noise
-as dither. The trim figures are listed in the following table (the sign-off run of commit d2a3236,
-12 mismatch samples at tt).
+as dither. The trim figures are listed in the following table (@RUN@,
+12 mismatch samples at tt, and the bench trimdac_temp at every corner).
 
 ===================================== ============ ==============
 Figure                                Limit        Worst figure
 ===================================== ============ ==============
-residual at 27 C, 3 sigma             0.5 mV       0.324 mV
-residual at -40 C, every sample       1.5 mV       0.278 mV
-residual at 125 C, every sample       1.5 mV       0.493 mV
-residual at 1.08 and 1.32 V, 3 sigma  0.5 mV       0.402 mV
-step change at -40 and 125 C          10 %         6.46 %
+residual at 27 C, 3 sigma             0.5 mV       @OFFT@
+residual at -40 C, every sample       1.5 mV       @OFFC@
+residual at 125 C, every sample       1.5 mV       @OFFH@
+residual at 1.08 and 1.32 V, 3 sigma  0.5 mV       @OFFS@
+step change at -40 and 125 C          10 %         @STEPSPREAD@
+the same, DAC bench, every corner     10 %         @STEPTEMP@
 ===================================== ============ ==============
 
 The 10 uA that feeds the trim DAC is cascoded, so the step does not grow with
-the supply, and a code found at 1.2 V holds at 1.08 and 1.32 V. The residuals
-of each die are plotted below.
+the supply. The residual of each die still grows by 30 to 80 % at one end of
+the supply, and on the 12 dice of this run its 3 sigma misses the project's
+0.5 mV (failure note 1.19). The residuals of the dice of the sign-off run of
+commit d2a3236, on the design before the boosted gates, are plotted below.
 
 .. image:: plots/trim_residuals.png
 
@@ -161,15 +166,15 @@ so a search takes 9 decisions of 66 conversions, about 120 us at 5 MS/s. Its
 testbench runs 102 dies from -13 to +13 mV in both transfer senses against a
 model of the stage that quantizes to 10 bits and adds 0.3 mV of output
 noise. The logic and flow figures are listed in the following table
-(the sign-off run of commit d2a3236).
+(@RUN@).
 
 ======================================= ======== ============
 Figure                                  Limit    Result
 ======================================= ======== ============
 failed checks of the testbench          0        0
 unknown outputs after reset (Icarus)    0        0
-setup slack, slow and fast, 5 % derate  >= 0 ns  12.8816 ns
-hold slack, slow and fast, 5 % derate   >= 0 ns  0.1146 ns
+setup slack, slow and fast, 5 % derate  >= 0 ns  @SETUP@
+hold slack, slow and fast, 5 % derate   >= 0 ns  @HOLDSLACK@
 routing and rule violations             0        0
 ======================================= ======== ============
 
@@ -184,7 +189,8 @@ The noise is an estimate, because ngspice has no periodic noise analysis. The
 noise bench holds the macro in its sample and its amplify configuration,
 integrates the .noise density of each from 10 Hz, and adds the kT/C of the
 sampling capacitance, which it measures electrically in the same run. The
-figure is 151.1 uV at ff_hot at 125 input-referred against 180 uV (the sign-off run of commit d2a3236). The
+figure is @NOISE32@ input-referred against 180 uV at code 32, and @NOISE@ at
+codes 0 and 63 (@RUN@). The
 amplify-phase output noise density at tt at 125 C is plotted below.
 
 .. image:: plots/noise_tt.png
@@ -193,20 +199,21 @@ amplify-phase output noise density at tt at 125 C is plotted below.
 ===================
 
 The ramp through the whole macro at tt and its deviation from 2 x input are
-plotted below from the ramp samples of the sign-off run of commit d2a3236. The settling, loop-gain and
+plotted below from the ramp samples of @RUN@. The settling, loop-gain and
 noise plots were written by doc/plots/curves.py from its own runs of those
-benches at tt on commit d2a3236.
+benches at tt on commit d2a3236, before the boosted input gates, and were not
+drawn again.
 
 .. image:: plots/ramp_tt.png
 
 A full-scale step settles as plotted below, and the settling error at the end
-of the amplify phase is 0.00363 % at ss_cold against 0.05 % (the sign-off run of commit d2a3236).
+of the amplify phase is @SETTLE@ against 0.05 % (@RUN@).
 
 .. image:: plots/settle_tt.png
 
 The differential loop gain in the amplify configuration is plotted below. The
-phase margin is at least 61 deg (ff_hot) and that of the common-mode loops at least
-120.5 deg (ss_hot) (the sign-off run of commit d2a3236).
+phase margin is at least @PMDIFF@ and that of the common-mode loops at
+least @PMCM@ (@RUN@).
 
 .. image:: plots/loop_tt.png
 
@@ -241,24 +248,32 @@ The error-and-noise model (moorgainstage/model.py) gives the sampled output as
 amplify phase by the slew limit and then a two-pole loop, with kT/C and the
 amplify-phase .noise density for the noise. Its parameters come from block
 benches at the same corner: the capacitor array, the OTA transfer, the trim
-DAC step, and the OTA in its amplify configuration (``make model`` prints
-them). The model figures are listed in the following table (the sign-off run of commit d2a3236).
+DAC step, the OTA in its amplify configuration and the input gate
+(``make model`` prints them).
 
-======== ============= ============== =========== ========= ===========
-Corner   Model miss    Ideal miss     Ratio       SFDR      10 MS/s
-======== ============= ============== =========== ========= ===========
-tt       0.184 mV      0.584 mV       0.316       109.2 dB  1.8e-09 %
-ss_cold  0.163 mV      0.489 mV       0.332       109.3 dB  2.1e-07 %
-ss_hot   0.212 mV      0.737 mV       0.287       97.1 dB   0.0016 %
-ff_hot   0.232 mV      0.696 mV       0.334       105.2 dB  0.0043 %
-======== ============= ============== =========== ========= ===========
+The sampled input first passes a tracking stage. Each side's plates follow
+the input through the 100 Ohm source and its two input gates, so that
+C dv/dt = (vs - v)/(100 Ohm + Ron(v)/2) over the sample phase. Ron(v) is the
+inverse of a sixth-order polynomial fitted to the on-conductance of one
+bootstrapped gate at 15 levels over vdd/2 plus and minus 0.175 V (bench
+sampling_gate). C is the plate capacitance of one side, about 3.1 pF, that is
+C1, C2 and about 1 pF of switch junctions and channels. The stage is checked
+on a network bench of the input gates, sources, array, top-plate switches,
+clock and references built with the former transmission gates, where the
+term is large: at ss_cold the network reads an SFDR of 40.0 dB and the model
+differs in its third harmonic by @TRACK@. The model figures are listed in
+the following table (@RUN@), with the SFDR of the long record (79 cycles in
+1024 samples) and of the 2.34 MHz record of the sine bench.
+
+@MODELTABLE@
 
 The two-pole fit leaves out a slow tail of about 5 ns in the block step, so
 the model reads less settling error at 10 MS/s than the transistors (for
-example 1.8e-9 % against 0.00067 % at tt), both far inside 0.05 %. Records too
+example @M10@ against @S10@ at tt), both far inside 0.05 %. Records too
 long for CI, a 1024-point linearity sweep, a long spectrum near fs/2 and the
 settling against the sample rate from 5 to 20 MS/s, are in
-doc/model_records.rst.
+doc/model_records.rst. They were made before the model had its tracking stage
+and have not been run again.
 
 10 Layout
 =========

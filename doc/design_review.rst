@@ -540,90 +540,11 @@ from any positive drive.
 9 Run times
 ===========
 
-The wall time of each bench run in the sign-off run of commit d2a3236 is listed
-in the following table, taken from the times of the first and last file that
-each run wrote. Each run is one ngspice process on one core, so the wall time
-is close to its CPU time.
+@RUNTIMES@
 
-.. list-table::
-   :header-rows: 1
-   :widths: 20 15 10 15
-
-   * - Bench
-     - Per run (s)
-     - Runs
-     - In all (min)
-   * - flow
-     - 167
-     - 1
-     - 2.8
-   * - gain
-     - 54
-     - 40
-     - 36.1
-   * - kick
-     - 53
-     - 4
-     - 3.5
-   * - logic
-     - 2
-     - 1
-     - 0.0
-   * - loop
-     - 43
-     - 4
-     - 2.8
-   * - model
-     - 76
-     - 4
-     - 5.0
-   * - model_rate
-     - 9
-     - 4
-     - 0.6
-   * - noise
-     - 85
-     - 4
-     - 5.7
-   * - ota_dc
-     - 1
-     - 4
-     - 0.0
-   * - ramp
-     - 95
-     - 4
-     - 6.3
-   * - settle
-     - 50
-     - 4
-     - 3.3
-   * - settle10
-     - 47
-     - 1
-     - 0.8
-   * - settle_codes
-     - 56
-     - 16
-     - 15.0
-   * - startup
-     - 57
-     - 5
-     - 4.7
-   * - switches
-     - 0
-     - 4
-     - 0.0
-   * - trim
-     - 147
-     - 12
-     - 29.3
-
-The runs of the macro's configuration sum to 116 minutes. The whole CI of that
-commit, ``bash .ci/run`` on a clean clone with an empty HOME, took 16 minutes
-on 8 cores and 7,127 s (119 minutes) of CPU, against 28 minutes and 212 minutes
-for commit 0a40a35, whose gain runs took 97 s each against 54 s here. Part of
-that difference is the machine: the same gain run with the old tolerances took
-about 65 s of CPU on the machine of the later run (failure note 2.12).
+The table of the sign-off run of commit d2a3236, before the boosted gates,
+summed to 116 minutes for the macro's configuration, and its whole CI took 16
+minutes on 8 cores and 119 minutes of CPU.
 
 Each shortened bench was compared once with its long form at one corner. The
 gain bench with 21 warm-up periods read -0.0540 to -0.0406 % of gain error
@@ -702,3 +623,18 @@ of the long form, then of the short form, and the CPU time of each.
 
 The largest move is the settling error at 10 MS/s, 0.0002 % against a limit
 of 0.05 %. The short forms took 32 % less CPU in all.
+
+With the boosted gates the charge tolerance of every simulation went from
+10 fC to 30 fC, and the transient decks of the macro moved from the sparse
+solver to KLU. Each was compared once with the long form. A 20-period cut of
+the ramp at ss_cold read the same samples within 1 uV with 30 fC (82.0 and
+64.5 s of CPU), an output hold of 3.716 and 3.623 ns, a clock lead of 1.571
+and 1.572 ns and an input release of 1.774 and 1.766 ns, and KLU read the
+same samples to the printed digit (60.1 s). A gain run at ss_hot (sample 2)
+read -0.07599 % with both tolerances (94 and 71 s). The trim run on two dice
+at tt read residuals and supply offsets within 0.0003 mV (544 and about 440 s
+for both dice). The sine bench runs at reltol 1.5e-4 and a 1 ns step, and
+half of that read 100.3 dB against 99.5 dB at ss_cold, with the largest
+harmonic of orders 2 to 9 at 1.32 against 1.25 uV (321 and 253 s). The
+settle, kick, loop, startup, stress and noise benches were not run in both
+forms.

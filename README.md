@@ -65,8 +65,8 @@ sfdr_nyquist, @SFDR@).
 The datasheet, `doc/datasheet.rst`, states every figure with its corner and
 the run that made it. The rows of the whole macro are judged on the extracted
 netlists of the drawn OTA, CMFB cells and capacitor array, with the clock
-generator, switches, bias, references and trim DAC from their schematics and
-estimated wire loads. Each drawn block also has a row of its own on its
+generator, the bottom-plate and top-plate switches, bias, references and trim
+DAC from their schematics and estimated wire loads. Each drawn block also has a row of its own on its
 extracted layout. A mismatch row takes |mean| + 3 sigma of its samples, and
 any other row the worst of the four corners of the following table.
 
@@ -171,11 +171,15 @@ The configuration `signoff/moorgainstage.toml` holds the whole macro and
 includes `signoff/moorgainstage.limits.toml`, a locked copy of the
 specification's limits that is never edited. `signoff/ota.toml`,
 `signoff/cmfb.toml` and `signoff/caparray.toml` hold the drawn blocks, each
-with its own locked limits.
+with its own locked limits. `signoff/clkgen.toml`, `switches.toml`,
+`bias.toml`, `refgen.toml`, `trimdac.toml` and `macro.toml` hold the blocks
+and the top level that are not drawn yet, each with its locked limits and its
+row in the pending list until its layout exists.
 
 The benches are plain ngspice decks under `benches/`. The trim search, the
 model, the trim controller testbenches and the flow are command benches run
-by `python3 -m moorgainstage.trimrun`, `modelrun`, `logicrun` and `flowrun`.
+by `python3 -m moorgainstage.trimrun`, `modelrun`, `sfdrrun`, `logicrun`
+and `flowrun`.
 The measurements, the fit and the parsers are product code in
 `moorgainstage/`, tested by pytest, and `doc/results.py` writes the results
 tables from a sign-off run.
