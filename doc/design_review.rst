@@ -405,7 +405,7 @@ table.
 A designer's review of the signed-off design and a reading of the plan for
 the hard macro found the cases below. The runs named here were made on the
 commit that carries the fix, and the sign-off figures come from
-@RUN@.
+the sign-off run of commit 44a81cf.
 
 .. list-table::
    :header-rows: 1
@@ -425,7 +425,7 @@ commit that carries the fix, and the sign-off figures come from
        its rising edge only. The row now reads voutp - voutn at both
        full-scale samples, to the first move of 0.49 mV, at least 1.5 ns,
        with time points every 25 ps for 4 ns after each edge.
-     - output_hold @HOLD@. The 25 ps points against the bench's plain 2 ns
+     - output_hold 1.94 ns at ff_hot. The 25 ps points against the bench's plain 2 ns
        step read 3.716 and 3.716 ns at ss_cold (sim ramp ss_cold, 88.6 and
        82.0 s of CPU on a 20-period cut of the ramp).
    * - DR-14
@@ -435,8 +435,8 @@ commit that carries the fix, and the sign-off figures come from
      - Bootstrapped NMOS input gates (switches.spice) with a boost of
        0.82 V at ss_cold, and project row sfdr_nyquist on a sine bench of
        the whole macro.
-     - sfdr_nyquist @SFDR@. The stated tolerances (reltol 1.5e-4, 1 ns)
-       against half of them read @HALVED@.
+     - sfdr_nyquist worst 95.8 dB at ss_hot. The stated tolerances (reltol 1.5e-4, 1 ns)
+       against half of them read 100.3 dB at ss_cold against 99.5 dB at the stated tolerances, with the largest harmonic of orders 2 to 9 at 1.32 against 1.25 uV (sim sfdr ss_cold with and without --halved on the circuits of commit d372e4d).
    * - DR-20
      - The finger merge folded every MOS with the same terminals, so 63
        unit sources of a drawn trim DAC would have become 6 devices.
@@ -470,9 +470,9 @@ commit that carries the fix, and the sign-off figures come from
        p1a, row input_release holds them off before p2 rises, and the stress
        bench prints the worst terminal pairs of the 46 devices of the
        switches block over a period with both inputs at the extremes.
-     - clock_lead @LEAD@, input_release @RELEASE@. Stress:
-       boost_oxide @OXIDE@, boost_pairs @PAIRS@ and boost_junctions
-       @JUNCTIONS@, both listed after the attempts in the table below.
+     - clock_lead 0.997 ns at ff_hot, input_release 0.935 ns at ff_hot. Stress:
+       boost_oxide 0 mV at tt, boost_pairs 80.7 mV at ss_hot and boost_junctions
+       74.4 mV at ss_cold, both listed after the attempts in the table below.
    * - DR-23
      - A 3 dB agreement near fs/2 compares numerics, the bootstrapped
        harmonics lying near 1 uV.
@@ -481,13 +481,13 @@ commit that carries the fix, and the sign-off figures come from
        bootstrapped gate (bench sampling_gate), and it is checked on the
        network built with transmission gates, where the term is large. The
        agreement is a harmonic amplitude, within 3 dB or 5 uV.
-     - tracking_plain @TRACK@, model_harmonic @MODELH@.
+     - tracking_plain 0.706 dB at ss_cold, model_harmonic 0 dB at tt.
 
 The minor findings of the review were closed as follows. The noise row runs
-at codes 0 and 63 at 125 C as well (row noise_codes, @NOISE@). The model's
+at codes 0 and 63 at 125 C as well (row noise_codes, worst 153.0 uV at ff_hot code=63 temp=125). The model's
 DAC bench uses the macro's 160/0.25 um pair with its bulk at vdd. The trim
 step over temperature is held at every corner by a bench of the DAC with a
-copy of the input pair (row trim_step_temp, @STEP@). The top-plate switch
+copy of the input pair (row trim_step_temp, worst 6.64 % at ss_cold). The top-plate switch
 is a plain NMOS in the new top-plate cell.
 
 The device voltages of the switches block were brought down in the
@@ -540,7 +540,103 @@ from any positive drive.
 9 Run times
 ===========
 
-@RUNTIMES@
+The wall time of each bench run in the sign-off run of commit 44a81cf is listed in the following
+table, taken from the times of the first and last file that each run
+wrote. Each run is one ngspice process on one core, so the wall time is
+close to its CPU time. Faults and the block configurations are not in it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 15 10 15
+
+   * - Bench
+     - Per run (s)
+     - Runs
+     - In all (min)
+   * - flow
+     - 146
+     - 1
+     - 2.4
+   * - gain
+     - 79
+     - 40
+     - 52.4
+   * - kick
+     - 68
+     - 4
+     - 4.5
+   * - logic
+     - 2
+     - 1
+     - 0.0
+   * - loop
+     - 61
+     - 4
+     - 4.0
+   * - model
+     - 145
+     - 4
+     - 9.7
+   * - model_rate
+     - 44
+     - 4
+     - 3.0
+   * - noise
+     - 120
+     - 12
+     - 23.9
+   * - ota_dc
+     - 1
+     - 4
+     - 0.0
+   * - ramp
+     - 139
+     - 4
+     - 9.3
+   * - settle
+     - 69
+     - 4
+     - 4.6
+   * - settle10
+     - 68
+     - 1
+     - 1.1
+   * - settle_codes
+     - 74
+     - 16
+     - 19.9
+   * - sfdr
+     - 297
+     - 4
+     - 19.8
+   * - startup
+     - 84
+     - 5
+     - 7.0
+   * - stress
+     - 63
+     - 4
+     - 4.2
+   * - switches_ron
+     - 1
+     - 4
+     - 0.0
+   * - tracking
+     - 369
+     - 1
+     - 6.1
+   * - trim
+     - 207
+     - 12
+     - 41.4
+   * - trimdac_temp
+     - 1
+     - 4
+     - 0.0
+
+The runs of the macro's configuration sum to 214 minutes. The whole CI,
+``bash .ci/run`` on a clean clone with an empty HOME, took 40 minutes on 8
+cores and 237 minutes of CPU, against the budget of 30 and 200 minutes.
 
 The table of the sign-off run of commit d2a3236, before the boosted gates,
 summed to 116 minutes for the macro's configuration, and its whole CI took 16
@@ -624,9 +720,9 @@ of the long form, then of the short form, and the CPU time of each.
 The largest move is the settling error at 10 MS/s, 0.0002 % against a limit
 of 0.05 %. The short forms took 32 % less CPU in all.
 
-With the boosted gates the charge tolerance of every simulation went from
-10 fC to 30 fC, and the transient decks of the macro moved from the sparse
-solver to KLU. Each was compared once with the long form. A 20-period cut of
+With the boosted gates the transient decks of the macro moved from the sparse
+solver to KLU, and a charge tolerance of 30 fC in place of 10 fC was tried and
+dropped again (failure note 2.14). Each was compared once with the long form. A 20-period cut of
 the ramp at ss_cold read the same samples within 1 uV with 30 fC (82.0 and
 64.5 s of CPU), an output hold of 3.716 and 3.623 ns, a clock lead of 1.571
 and 1.572 ns and an input release of 1.774 and 1.766 ns, and KLU read the

@@ -396,16 +396,27 @@ internal steps to 2 ns with the fourth argument of ``tran``.
 The boost circuits and their sequence logic added about 80 devices and some
 six clock events a period, and a transient of the whole macro took about 1.8
 times its former CPU time (a 20-period cut of the ramp at ss_cold, 82 s
-against 45 s). A charge tolerance of 30 fC in place of 10 fC and the KLU
-solver in the transient decks took about a quarter of it back, with ramp
-samples within 1 uV, gain errors within 0.00002 % and trim residuals within
-0.0003 mV of the long form. A tolerance of 0.1 pC saved more but stopped a
-gain run at ss_hot with a time step too small at the node ibias, and 30 fC
-stopped the ramp at tt the same way, 1.5 ns after a rising clk edge, where p2
-opens. The bias source of the fixture now carries the 100 fF of a host's bias
-line, and with it or with KLU that ramp runs through. The first whole run on
-the new circuit took 218 minutes of CPU and 36 minutes on 8 cores, against
-the budget of 200 minutes and 30 minutes.
+against 45 s). A charge tolerance of 30 fC in place of 10 fC took about a
+fifth back with ramp samples within 1 uV, gain errors within 0.00002 % and
+trim residuals within 0.0003 mV of the long form, and 0.1 pC took more. Both
+stopped runs with a time step too small at the node ibias, 1.5 to 2.7 ns after
+a rising clk edge, where p2 opens: 0.1 pC a gain run at ss_hot, and 30 fC the
+ramp at tt in the run of commit e20f831 and the sine bench at tt under fault
+boost_plate in the run of commit d372e4d, which took 202 minutes of CPU and
+35 minutes on 8 cores. The charge tolerance is back at 10 fC, and the run of
+commit 44a81cf still stopped one settle_codes run (ff_hot, code 24) the same
+way at 1.40 us. That case ran through with a shunt of 1 GOhm on every node in
+place of 10 GOhm, with reltol 2.5e-4 in place of 3e-4, and with the
+trapezoidal method, and failed with KLU or the sparse solver, with itl4 of 50,
+with gmin of 1e-11 and without the 100 fF on ibias, so the failure sits on a
+knife edge of the step sequence. The shunt is now 1 GOhm, which was not run
+through a whole sign-off. The KLU solver
+in the transient decks (7 % on the ramp, the same samples) and 100 fF on the
+bias source of the fixture are kept. The whole CI of the sign-off run of commit 44a81cf took 40
+minutes on 8 cores and 237 minutes of CPU, over the budget of 30 and 200
+minutes. On a machine of 2 cores that run would pass two hours, so the next
+work must cut the sign-off CPU, for example by sharing one boost circuit
+between the two input gates of a side.
 
 2.15 Sine warm-up and tolerance
 -------------------------------

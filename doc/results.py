@@ -92,6 +92,9 @@ def table_rows(folder):
                 status = "missed"
             if item["text"].startswith("there is no"):
                 figure, limit, where = "not measured", "", ""
+            elif re.match(r"\d+ of \d+ runs gave no value", item["text"]):
+                figure, limit, where = "a run failed", "", item["text"].split(":")[1].split(",")[0].strip()
+                status = "run failed"
             else:
                 value, unit, limit, where = parse_item(item["text"])
                 figure = figure_text(value, unit)

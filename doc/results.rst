@@ -1,4 +1,4 @@
-.. written by doc/results.py from the sign-off run of commit d2a3236; do not edit
+.. written by doc/results.py from the sign-off run of commit 44a81cf; do not edit
 
 .. list-table::
    :header-rows: 1
@@ -14,98 +14,98 @@
    * - function_tt
      - specification
      - at most 2 mV
-     - 0.2266 mV
+     - 0.2282 mV
      - tt
      - extracted core
      - met
    * - function
      - specification
      - at most 2 mV
-     - 0.3864 mV
+     - 0.3889 mV
      - ss_hot
      - extracted core
      - met
    * - settling
      - specification
      - at most 0.05 %
-     - 0.00363 %
+     - 0.00331 %
      - ss_cold
      - extracted core
      - met
    * - gain_error
      - specification
      - at least -0.3, at most 0.3 %
-     - -0.1438 %
+     - -0.1131 %
      - ss_hot, 3 sigma of 10 samples
      - extracted core
      - met
    * - noise
      - specification
      - at most 180 uV
-     - 151.1 uV
+     - 151.4 uV
      - ff_hot at 125
      - extracted core
      - met
    * - offset_trimmed
      - specification
      - at least -0.5, at most 0.5 mV
-     - 0.3241 mV
+     - -0.3682 mV
      - tt, 3 sigma of 12 samples
      - extracted core
      - met
    * - offset_untrimmed
      - specification
      - no limit
-     - -2.741 mV
+     - -2.537 mV
      - tt, 3 sigma of 12 samples
      - extracted core
      - reported
    * - offset_cold
      - specification
      - at least -1.5, at most 1.5 mV
-     - 0.2783 mV
-     - tt sample 9
+     - 0.3476 mV
+     - tt sample 7
      - extracted core
      - met
    * - offset_hot
      - specification
      - at least -1.5, at most 1.5 mV
-     - 0.4932 mV
-     - tt sample 1
+     - 0.5322 mV
+     - tt sample 12
      - extracted core
      - met
    * - pm_diff
      - specification
      - at least 55 deg
-     - 61.0 deg
+     - 61.3 deg
      - ff_hot
      - extracted core
      - met
    * - pm_cm
      - specification
      - at least 55 deg
-     - 120.5 deg
+     - 120.8 deg
      - ss_hot
      - extracted core
      - met
    * - power
      - specification
      - at most 1.5 mW
-     - 0.8202 mW
+     - 0.8256 mW
      - tt
      - extracted core
      - met
    * - startup
      - specification
      - at least -20, at most 20 mV
-     - 6.161 mV
+     - 6.043 mV
      - ss_cold
      - extracted core
      - met
    * - model_match
      - specification
      - at most 1 mV
-     - 0.2322 mV
+     - 0.09083 mV
      - ff_hot
      - model
      - met
@@ -154,7 +154,7 @@
    * - settling_10msps
      - specification
      - at most 0.05 %
-     - 0.00067 %
+     - 0.00074 %
      - tt
      - extracted core
      - reported
@@ -182,85 +182,148 @@
    * - output_cm
      - project
      - at least -20, at most 20 mV
-     - 16.3 mV
+     - 18.8 mV
      - ss_cold, 3 sigma of 10 samples
      - extracted core
      - met
    * - settling_codes
      - project
-     - at most 0.05 %
-     - 0.00408 %
-     - ss_cold code 0
+     - -
+     - a run failed
+     - at ff_hot code=24
      - extracted core
-     - met
+     - run failed
    * - cmfb1_kick
      - project
      - at most 10 %
-     - 0.9431 %
+     - 0.9893 %
      - ss_cold
      - extracted core
      - met
    * - cmfb1_kick_later
      - project
      - at most 10 %
-     - 0.5105 %
+     - 0.513 %
      - ss_cold
      - extracted core
      - met
    * - startup_cold_high
      - project
      - at least -20, at most 20 mV
-     - 2.236 mV
+     - 1.798 mV
      - ff_hot at -40
      - extracted core
      - met
    * - clock_lead
      - project
      - at least 0 ns
-     - 0.682 ns
+     - 0.997 ns
+     - ff_hot
+     - extracted core
+     - met
+   * - input_release
+     - project
+     - at least 0 ns
+     - 0.935 ns
      - ff_hot
      - extracted core
      - met
    * - output_hold
      - project
-     - at least 1 ns
-     - 1.657 ns
+     - at least 1.5 ns
+     - 1.943 ns
      - ff_hot
+     - extracted core
+     - met
+   * - boost_pairs
+     - project
+     - at most 0 mV
+     - 80.7 mV
+     - ss_hot
+     - extracted core
+     - missed, listed
+   * - boost_junctions
+     - project
+     - at most 0 mV
+     - 74.4 mV
+     - ss_cold
+     - extracted core
+     - missed, listed
+   * - boost_oxide
+     - project
+     - at most 0 mV
+     - 0 mV
+     - tt
+     - extracted core
+     - met
+   * - trim_step_temp
+     - project
+     - at most 10 %
+     - 6.637 %
+     - ss_cold
+     - extracted core
+     - met
+   * - noise_codes
+     - project
+     - at most 180 uV
+     - 153.0 uV
+     - ff_hot code 63 at 125
+     - extracted core
+     - met
+   * - sfdr_nyquist
+     - project
+     - at least 70 dB
+     - 95.8 dB
+     - ss_hot
+     - extracted core
+     - met
+   * - model_harmonic
+     - project
+     - at most 3 dB
+     - 0 dB
+     - tt
+     - extracted core
+     - met
+   * - tracking_plain
+     - project
+     - at most 3 dB
+     - 0.7062 dB
+     - ss_cold
      - extracted core
      - met
    * - offset_supply
      - project
      - at least -0.5, at most 0.5 mV
-     - 0.4019 mV
+     - -0.5149 mV
      - tt, 3 sigma of 12 samples
      - extracted core
-     - met
+     - missed, listed
    * - trim_step_spread
      - project
      - at most 10 %
-     - 6.461 %
-     - tt sample 12
+     - 8.971 %
+     - tt sample 7
      - extracted core
      - met
    * - model_match_ratio
      - project
      - at most 0.5
-     - 0.3336
+     - 0.1285
      - ff_hot
      - model
      - met
    * - model_settle10
      - project
      - at most 0.05 %
-     - 0.00435 %
+     - 0.00372 %
      - ff_hot
      - extracted core
      - met
    * - pm_ota
      - block
      - at least 55 deg
-     - 63.1 deg
-     - ff_hot
+     - 61.0 deg
+     - ss_cold
      - extracted block
      - met
    * - cm_error
