@@ -410,7 +410,10 @@ place of 10 GOhm, with reltol 2.5e-4 in place of 3e-4, and with the
 trapezoidal method, and failed with KLU or the sparse solver, with itl4 of 50,
 with gmin of 1e-11 and without the 100 fF on ibias, so the failure sits on a
 knife edge of the step sequence. The shunt is now 1 GOhm, which was not run
-through a whole sign-off. The KLU solver
+through a whole sign-off. On that commit the failed case settles to
+0.0002 %, the ramp at tt reads 0.235 mV against 0.228 mV and 0.840 mW against
+0.826 mW, because the shunts draw current, and two gain dice at ss_cold
+read -0.029 % and an output common mode of 8.0 and 10.6 mV. The KLU solver
 in the transient decks (7 % on the ramp, the same samples) and 100 fF on the
 bias source of the fixture are kept. The whole CI of the sign-off run of commit 44a81cf took 40
 minutes on 8 cores and 237 minutes of CPU, over the budget of 30 and 200
