@@ -65,8 +65,9 @@ def ramp_figures(vin, vout, gain=NOMINAL_GAIN):
 # Spectrum
 # ---------------------------------------------------------------------------
 
-# A neighbour of the carrier above this power ratio marks a record that does
-# not hold a whole number of signal periods.
+# Both neighbours of the carrier above this power ratio mark a record that
+# does not hold a whole number of signal periods. One alone may be the own
+# bin of a harmonic, as orders 14 and 16 are for 15 cycles in 32 samples.
 LEAKAGE = 1e-6
 SPUR_FLOOR = 1e-30
 

@@ -140,16 +140,22 @@ def numbered_samples(path, bench, points):
     return data[:, 1], data[:, 2]
 
 
-def ron_points(text, build):
-    """Level from vdd/2 and on-resistance of one input gate of a build."""
-    points = {}
+def numbered_rows(text, pattern, what):
+    """Numbers of every line matching pattern, keyed by its first group, an index."""
+    rows = {}
     for line in text.splitlines():
-        match = re.match(rf"^ron {build} (\d+) level_v (\S+) ohm (\S+)\s*$", line)
+        match = re.match(pattern, line)
         if match:
             try:
-                points[int(match.group(1))] = (float(match.group(2)), float(match.group(3)))
+                rows[int(match.group(1))] = tuple(float(value) for value in match.groups()[1:])
             except ValueError:
-                raise BenchError(f"sampling_network: unreadable point '{line.strip()}'") from None
+                raise BenchError(f"sampling_network: unreadable {what} '{line.strip()}'") from None
+    return rows
+
+
+def ron_points(text, build):
+    """Level from vdd/2 and on-resistance of one input gate of a build."""
+    points = numbered_rows(text, rf"^ron {build} (\d+) level_v (\S+) ohm (\S+)\s*$", "point")
     if sorted(points) != list(range(RON_POINTS)):
         raise BenchError(f"sampling_network: {RON_POINTS - len(points)} of {RON_POINTS} "
                          f"on-resistance points of the {build} build missing")
@@ -161,14 +167,8 @@ def ron_points(text, build):
 
 def network_samples(text, build):
     """Instant, differential input and plate difference of each sine sample of a build."""
-    rows = {}
-    for line in text.splitlines():
-        match = re.match(rf"^sample {build} (\d+) time_s (\S+) input_v (\S+) plates_v (\S+)\s*$", line)
-        if match:
-            try:
-                rows[int(match.group(1))] = tuple(float(match.group(n)) for n in (2, 3, 4))
-            except ValueError:
-                raise BenchError(f"sampling_network: unreadable sample '{line.strip()}'") from None
+    rows = numbered_rows(text, rf"^sample {build} (\d+) time_s (\S+) input_v (\S+) plates_v (\S+)\s*$",
+                         "sample")
     if not rows or sorted(rows) != list(range(len(rows))):
         raise BenchError(f"sampling_network: the sine samples of the {build} build are missing or out of order")
     data = np.array([rows[k] for k in range(len(rows))])
@@ -465,17 +465,20 @@ def write_parameters(path, corner, temp, params):
     path.write_text("\n".join(lines) + "\n")
 
 
+def environment():
+    """Run folder, header, netlist, temperature and corner that signoff sets."""
+    try:
+        return (Path(os.environ["SIGNOFF_DIR"]), Path(os.environ["SIGNOFF_HEADER"]),
+                Path(os.environ["SIGNOFF_NETLIST"]), float(os.environ["SIGNOFF_TEMP"]),
+                os.environ["SIGNOFF_CORNER"])
+    except (KeyError, ValueError) as error:
+        raise BenchError(f"sign-off environment incomplete: {error}") from None
+
+
 def bench_main():
     """The fit as a command bench: block benches in $SIGNOFF_DIR, parameters printed."""
     try:
-        folder = Path(os.environ["SIGNOFF_DIR"])
-        header = Path(os.environ["SIGNOFF_HEADER"])
-        netlist = Path(os.environ["SIGNOFF_NETLIST"])
-        temp = float(os.environ["SIGNOFF_TEMP"])
-    except (KeyError, ValueError) as error:
-        print(f"model fit: sign-off environment incomplete: {error}", file=sys.stderr)
-        return 1
-    try:
+        folder, header, netlist, temp, _ = environment()
         params, checks = fit_corner(folder, header, netlist)
     except (BenchError, model.ModelError) as error:
         print(f"model fit: {error}", file=sys.stderr)

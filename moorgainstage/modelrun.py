@@ -2,18 +2,16 @@
 # modelrun.py  model fit against the transistor ramp, per corner
 # ---------------------------------------------------------------------------
 
-import os
 import sys
-from pathlib import Path
 
 import numpy as np
 
 from . import model
 from .measure import MeasurementError, sfdr
-from .modelfit import BENCHES, BenchError, derived, fit_corner, numbered_samples, run_deck
+from .modelfit import (BENCHES, CELLS, BenchError, derived, environment, fit_corner,
+                       numbered_samples, run_deck)
 
 RAMP_DECK = "benches/ramp.sp"
-RAMP_CELLS = ["ota", "cmfb", "bias", "refgen", "clkgen", "switches", "topplate", "caparray", "trimdac"]
 RAMP_POINTS = 16
 # 15 warm-up periods instead of the ramp bench's 30, compared once at tt
 RAMP_WARM = 15
@@ -46,19 +44,10 @@ def sine_sfdr(params, samples=SINE_SAMPLES, cycles=SINE_CYCLES, period=model.PER
 
 def main():
     try:
-        folder = Path(os.environ["SIGNOFF_DIR"])
-        header = Path(os.environ["SIGNOFF_HEADER"])
-        netlist = Path(os.environ["SIGNOFF_NETLIST"])
-        temp = float(os.environ["SIGNOFF_TEMP"])
-        corner = os.environ["SIGNOFF_CORNER"]
-    except (KeyError, ValueError) as error:
-        print(f"model: sign-off environment incomplete: {error}", file=sys.stderr)
-        return 1
-
-    try:
+        folder, header, netlist, temp, corner = environment()
         params, checks = fit_corner(folder, header, netlist)
         (folder / "ramp_samples.txt").unlink(missing_ok=True)
-        run_deck("ramp", RAMP_DECK, folder, header, netlist, RAMP_CELLS, {"warm": RAMP_WARM})
+        run_deck("ramp", RAMP_DECK, folder, header, netlist, CELLS, {"warm": RAMP_WARM})
         vin, vout = ramp_samples(folder / "ramp_samples.txt")
         model_error, ideal_error = compare(params, vin, vout)
         spectrum = sine_sfdr(params)

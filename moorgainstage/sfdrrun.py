@@ -4,21 +4,18 @@
 
 import argparse
 import math
-import os
 import sys
-from pathlib import Path
 
 import numpy as np
 
 from . import model
 from .measure import MeasurementError, sine_figures
-from .modelfit import (BUILDS, BenchError, FitError, capacitances, figures, fit_corner,
-                       network_parameters, network_samples, numbered_samples, run_deck)
+from .modelfit import (BUILDS, CELLS, BenchError, FitError, capacitances, environment, figures,
+                       fit_corner, network_parameters, network_samples, numbered_samples, run_deck)
 
 SINE_DECK     = "benches/sfdr.sp"
 NETWORK_DECK  = "benches/blocks/sampling_network.sp"
 CAPS_DECK     = "benches/blocks/caparray_ratio.sp"
-SINE_CELLS    = ["ota", "cmfb", "bias", "refgen", "clkgen", "switches", "topplate", "caparray", "trimdac"]
 NETWORK_CELLS = ["refgen", "clkgen", "switches", "topplate", "caparray"]
 
 POINTS        = 32
@@ -134,18 +131,9 @@ def network_check(text, params):
 # Command bench
 # ---------------------------------------------------------------------------
 
-def environment():
-    try:
-        return (Path(os.environ["SIGNOFF_DIR"]), Path(os.environ["SIGNOFF_HEADER"]),
-                Path(os.environ["SIGNOFF_NETLIST"]), float(os.environ["SIGNOFF_TEMP"]),
-                os.environ["SIGNOFF_CORNER"])
-    except (KeyError, ValueError) as error:
-        raise BenchError(f"sign-off environment incomplete: {error}") from None
-
-
 def run_sine(folder, header, netlist, tolerance):
     (folder / "sfdr_samples.txt").unlink(missing_ok=True)
-    run_deck("sfdr", SINE_DECK, folder, header, netlist, SINE_CELLS, TOLERANCES[tolerance])
+    run_deck("sfdr", SINE_DECK, folder, header, netlist, CELLS, TOLERANCES[tolerance])
     return sine_record(folder / "sfdr_samples.txt")
 
 
