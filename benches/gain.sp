@@ -19,7 +19,10 @@ Vdiff  vdiff  0      pulse(-0.25 0.25 {3*period/4} 1n 1n {period-1n} {2*period})
 * reltol 3e-4 and a 2 ns step limit in place of 1e-4 and 1 ns, compared once
 * with the long form (design review, section Run times)
 * KLU in place of the sparse solver, 7 % faster on the macro
-.options method=gear reltol=3e-4 klu
+* truncation tolerance 60 in place of 7, about half the CPU, compared once
+* with the default on the sign-off run of commit 44a81cf (design review,
+* section Run times)
+.options method=gear reltol=3e-4 trtol=60 klu
 .save v(voutp) v(voutn) v(vinps) v(vinns) v(vdd)
 
 .csparam period = {period}

@@ -25,7 +25,10 @@ XCKN   xdut.o1n kick cap_cmim w=10u l=10u
 * reltol 3e-4 and a 2 ns step limit in place of 1e-4 and 1 ns, compared once
 * with the long form (design review, section Run times)
 * KLU in place of the sparse solver, 7 % faster on the macro
-.options method=gear reltol=3e-4 klu
+* truncation tolerance 60 in place of 7, about half the CPU, compared once
+* with the default on the sign-off run of commit 44a81cf (design review,
+* section Run times)
+.options method=gear reltol=3e-4 trtol=60 klu
 .save v(xdut.o1p) v(xdut.o1n) v(voutp) v(voutn)
 
 .csparam period = {period}

@@ -144,7 +144,10 @@ Bhctrl1  sctrl1  0  v = 0.25*(v(xdut.o1p) + v(xdut.o1n))
 
 * reltol 3e-4 and a 2 ns step limit in place of 1e-4 and 1 ns, compared once
 * with the long form (design review, section Run times)
-.options method=gear reltol=3e-4
+* truncation tolerance 60 in place of 7, about half the CPU, compared once
+* with the default on the sign-off run of commit 44a81cf (design review,
+* section Run times)
+.options method=gear reltol=3e-4 trtol=60
 .save v(voutp) v(voutn) v(vdd) v(xdut.p1a) v(xdut.p1) v(xdut.p1b) v(xdut.p2)
 + v(xdut.p2b) v(xdut.vocm) v(xdut.vcmi) v(xdut.ibt) v(xdut.btail)
 + v(xdut.bncas) v(xdut.bpcas) v(xdut.vrep) v(xdut.vnom1) v(xdut.vnom2)

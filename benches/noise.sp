@@ -77,7 +77,10 @@ Bholdcm2      holdcm2      0  V = v(levelcm2) + 500*(v(voutp) + v(voutn) - v(tar
 * reltol 3e-4 and a 2 ns step limit in place of 1e-4 and 1 ns, compared once
 * with the long form (design review, section Run times)
 * ngspice 45 runs no .noise under KLU, so Sparse is selected in case KLU is set
-.options method=gear reltol=3e-4 sparse
+* truncation tolerance 60 in place of 7, about half the CPU, compared once
+* with the default on the sign-off run of commit 44a81cf (design review,
+* section Run times)
+.options method=gear reltol=3e-4 trtol=60 sparse
 
 * .noise writes nothing unless its own vectors are saved as well
 .save v(vdd) v(voutp) v(voutn) v(xdut.o1p) v(xdut.o1n) v(xdut.topp) v(xdut.topn)

@@ -36,7 +36,10 @@ Vdiff  vdiff  0  pwl(0 -0.25
 * reltol 3e-4 and a 2 ns step limit in place of 1e-4 and 1 ns, compared once
 * with the long form (design review, section Run times)
 * KLU in place of the sparse solver, 7 % faster on the macro
-.options method=gear reltol=3e-4 klu
+* truncation tolerance 30 in place of 7, a third less CPU, compared once with
+* the default on the sign-off run of commit 44a81cf (design review, section
+* Run times); not 60, which moved input_release at tt by 0.09 ns
+.options method=gear reltol=3e-4 trtol=30 klu
 .save v(voutp) v(voutn) v(vinp) v(vinn) v(clk) v(xdut.p1a) v(xdut.p2)
 + v(xdut.xsw.xinp1.gate) v(xdut.xsw.xinn1.gate) v(xdut.vcmi) v(vdd) i(vdd)
 

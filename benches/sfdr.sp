@@ -11,6 +11,7 @@ moorgainstage sine testbench
 .param code   = 32
 .param reltol = 1.5e-4
 .param tmax   = 1n
+.param trtol  = 15
 
 .include spice/moorgainstage.spice
 .include benches/common/fixture.spice
@@ -31,7 +32,11 @@ Vdiff  vdiff  0      sin(0 {amp} {cycles/points/period} 0)
 * gear, reltol 1.5e-4 and a 1 ns step limit, half those of the ramp bench,
 * because at reltol 3e-4 and 2 ns a 9 uV fourth harmonic of the integration
 * stood above the stage's own at ss_cold. The halved run sets reltol 7.5e-5
-* and 0.5 ns through the two parameters above.
+* and 0.5 ns through the two parameters above. A truncation tolerance of 15
+* in place of 7 takes a sixth off the run; at ss_cold it read 101.0 dB
+* against 99.8 dB and its largest harmonic 1.45 uV against 1.43 uV, and 30
+* read 98.0 dB with a fit residual twice as large (design review, section
+* Run times). The halved run sets it to 7.5.
 * KLU in place of the sparse solver, 7 % faster on the macro
 .options method=gear klu
 .save v(voutp) v(voutn) v(vinp) v(vinn) v(vdd)
@@ -41,9 +46,10 @@ Vdiff  vdiff  0      sin(0 {amp} {cycles/points/period} 0)
 .csparam points = {points}
 .csparam reltol = {reltol}
 .csparam tmax = {tmax}
+.csparam trtol = {trtol}
 
 .control
-option reltol=$&reltol
+option reltol=$&reltol trtol=$&trtol
 let tstop = (warm + points)*period + 2n
 tran $&tmax $&tstop 0 $&tmax
 let vod = v(voutp) - v(voutn)

@@ -231,7 +231,8 @@ stored on a 0.4 pF cap_cmim, so its gate-to-source voltage stays near 0.82 V
 at ss_cold and 0.91 V at ff_hot wherever the input is. A coherent full-scale
 sine of 15 cycles in 32 samples (2.34 MHz at 5 MS/s) through 100 Ohm per side
 is sampled as listed in the following table (the sign-off run of commit 44a81cf, bench sfdr, the
-whole macro at reltol 1.5e-4 and a 1 ns step).
+whole macro at reltol 1.5e-4, a truncation tolerance of 15 and a 1 ns
+step).
 
 ======= =============== ===================
 Corner  Transistor SFDR Model harmonic miss
@@ -242,8 +243,12 @@ ss_hot  95.8 dB         0 dB
 ff_hot  102.0 dB        0 dB               
 ======= =============== ===================
 
-The same bench at half the tolerances (reltol 7.5e-5, 0.5 ns) read
-100.3 dB at ss_cold against 99.5 dB at the stated tolerances, with the largest harmonic of orders 2 to 9 at 1.32 against 1.25 uV (sim sfdr ss_cold with and without --halved on the circuits of commit d372e4d). The former transmission gates gave 40 dB at ss_cold.
+The same bench at half the tolerances of its earlier form (reltol 7.5e-5,
+0.5 ns, the default truncation tolerance) read
+100.3 dB at ss_cold against 99.5 dB at the stated tolerances, with the largest harmonic of orders 2 to 9 at 1.32 against 1.25 uV (sim sfdr ss_cold with and without --halved on the circuits of commit d372e4d). The truncation
+tolerance of 15 read 101.0 dB at ss_cold against 99.8 dB at the default
+(design review, section Run times). The former transmission gates gave 40 dB
+at ss_cold.
 
 The boost circuit keeps every device of the switches block within the
 supply, its junctions reverse-biased and no gate beyond the supply over an

@@ -435,8 +435,10 @@ the sign-off run of commit 44a81cf.
      - Bootstrapped NMOS input gates (switches.spice) with a boost of
        0.82 V at ss_cold, and project row sfdr_nyquist on a sine bench of
        the whole macro.
-     - sfdr_nyquist worst 95.8 dB at ss_hot. The stated tolerances (reltol 1.5e-4, 1 ns)
+     - sfdr_nyquist worst 95.8 dB at ss_hot. The tolerances (reltol 1.5e-4, 1 ns)
        against half of them read 100.3 dB at ss_cold against 99.5 dB at the stated tolerances, with the largest harmonic of orders 2 to 9 at 1.32 against 1.25 uV (sim sfdr ss_cold with and without --halved on the circuits of commit d372e4d).
+       The bench now runs at a truncation tolerance of 15, compared once
+       with the default (section Run times).
    * - DR-20
      - The finger merge folded every MOS with the same terminals, so 63
        unit sources of a drawn trim DAC would have become 6 devices.
@@ -734,3 +736,79 @@ half of that read 100.3 dB against 99.5 dB at ss_cold, with the largest
 harmonic of orders 2 to 9 at 1.32 against 1.25 uV (321 and 253 s). The
 settle, kick, loop, startup, stress and noise benches were not run in both
 forms.
+
+The transient decks then gained the time points of failure note 2.16 and a
+truncation tolerance (trtol) of 60 in place of 7, the ramp bench 30 and the
+sine bench 15 (failure note 2.17); the stress bench keeps 7. Each bench was
+run once at tt in the new form with ``signoff sim --corner tt --samples 2``
+on commit df36014 with the shunt of 10 GOhm, which has the circuits of commit
+44a81cf, and is compared with the sign-off run of commit 44a81cf in the
+following table. The CPU times are wall times of single runs, eight at a
+time in the sign-off run and seven at a time in the new form.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 18 40 18
+
+   * - Bench
+     - Corner
+     - Figures, long and short
+     - CPU (s), long and short
+   * - gain
+     - tt, samples 1 and 2
+     - gain error -0.042745 and -0.04249 %, -0.04278 and -0.042575 %;
+       output common mode -3.234 and -4.188 mV, -3.288 and -4.134 mV
+     - 82, 37
+   * - ramp (trtol 30)
+     - tt
+     - largest error 0.2282 mV, 0.2284 mV; output hold 2.51 ns, 2.504 ns;
+       clock lead 1.151 ns, 1.157 ns; input release 1.193 ns, 1.176 ns
+       (1.107 ns at 60); power 0.82563 mW, 0.825758 mW
+     - 142, 88
+   * - settle, settle10
+     - tt
+     - error 0.0001 %, 0.00011 %; at 10 MS/s 0.00074 %, 0.00089 %
+     - 72 and 68, 34 and 30
+   * - settle_codes
+     - tt, codes 0 to 63
+     - 0.00067 to 0.00073 % at 60 (not in the sign-off table at tt)
+     - 70 to 85, 34 to 35
+   * - noise
+     - tt at 125 C
+     - code 32 145.209 uV, 145.22 uV; codes 0 and 63 146.544 and 146.729
+       uV, 146.544 and 146.741 uV
+     - 114 to 128, 66 to 82
+   * - kick
+     - tt
+     - recovery 0.0228 %, 0.0241 %; later 0.2199 %, 0.2277 %
+     - 68, 32
+   * - loop
+     - tt
+     - differential phase margin 69.663 deg, 69.676 deg; common-mode
+       123.767 deg, 123.766 deg
+     - 63, 37
+   * - startup
+     - tt
+     - common-mode error 1.302 mV, 1.411 mV
+     - 84, 39
+   * - trim
+     - tt, samples 1 and 2
+     - cold offsets -0.0661 and -0.1705 mV, -0.0649 and -0.1709 mV; hot
+       -0.3368 and -0.1178 mV, -0.3360 and -0.1186 mV; step spread 5.853 and
+       4.252 %, 5.865 and 4.249 %
+     - 208, 102
+   * - model
+     - tt
+     - model against transistors 0.0710 mV, 0.0710 mV; ratio 0.1206, 0.1208
+     - 150, 93
+   * - sfdr (trtol 15)
+     - ss_cold, ff_hot
+     - 99.8 and 102.3 dB, 101.0 and 101.5 dB; largest harmonic of orders 2
+       to 9 at ss_cold 1.43 uV, 1.45 uV (trtol 30: 98.0 and 101.3 dB, fit
+       residual 25.8 uV against 11.7 uV)
+     - 242 and 228, 198 and 190 (sine only, six at a time)
+
+The long form of the sine bench is a run of the same commit with the time
+points at the default tolerance, because the sign-off run of commit 44a81cf
+printed 99.86 and 102.01 dB there. The largest move is the common-mode error
+after start-up, 0.11 mV against a limit of 20 mV.

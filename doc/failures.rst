@@ -409,17 +409,15 @@ way at 1.40 us. That case ran through with a shunt of 1 GOhm on every node in
 place of 10 GOhm, with reltol 2.5e-4 in place of 3e-4, and with the
 trapezoidal method, and failed with KLU or the sparse solver, with itl4 of 50,
 with gmin of 1e-11 and without the 100 fF on ibias, so the failure sits on a
-knife edge of the step sequence. The shunt is now 1 GOhm, which was not run
-through a whole sign-off. On that commit the failed case settles to
+knife edge of the step sequence. The shunt was then set to 1 GOhm, which
+moved three figures in the next sign-off run (note 2.16). On that commit the failed case settles to
 0.0002 %, the ramp at tt reads 0.235 mV against 0.228 mV and 0.840 mW against
 0.826 mW, because the shunts draw current, and two gain dice at ss_cold
 read -0.029 % and an output common mode of 8.0 and 10.6 mV. The KLU solver
 in the transient decks (7 % on the ramp, the same samples) and 100 fF on the
-bias source of the fixture are kept. The whole CI of the sign-off run of commit 44a81cf took 40
-minutes on 8 cores and 237 minutes of CPU, over the budget of 30 and 200
-minutes. On a machine of 2 cores that run would pass two hours, so the next
-work must cut the sign-off CPU, for example by sharing one boost circuit
-between the two input gates of a side.
+bias source of the fixture are kept. The whole CI of the sign-off run of
+commit 44a81cf took 40 minutes on 8 cores and 237 minutes of CPU, over the
+budget of 30 and 200 minutes (note 2.17 cuts it).
 
 2.15 Sine warm-up and tolerance
 -------------------------------
@@ -432,6 +430,59 @@ model's harmonics (about 2.8 uV) then missed by 10 dB. The sine bench runs at
 reltol 1.5e-4 and 1 ns, which read 99.9 dB and a third harmonic of 1.3 uV
 there, and the model is compared on orders 2 to 9. Ninety warm-up periods
 removed the pair as well, but cost 60 % more CPU on each of eight runs.
+
+2.16 Time steps too small where p2 opens
+----------------------------------------
+
+The sign-off run of commit df36014, with the 1 GOhm shunt of note 2.14, met
+no time step too small, but the shunts, which draw current from every node,
+moved three figures past their limits: the output common mode at ss_cold
+read 24.3 mV (3 sigma of 10 dice) against 18.8 mV, model_harmonic 10.9 dB
+at ss_cold against 0 dB, and the trim step spread of one tt die 12.7 %
+against 7.6 %. The shunt is back at 10 GOhm.
+
+The failed settle_codes case (ff_hot, code 24) was then read step by step.
+The last two accepted steps grew to 0.28 and 0.57 ns while the RC node of the
+hold delay in clkgen fell through the threshold of its inverter, so the next
+step, up to twice as long, took in the whole chain that opens p2 and leaves
+the OTA open, and no shorter step converged after it. Before the output
+hold, p2 opened just after the clk source edge, where ngspice starts again
+from a short step; now it opens 1.4 to 3.7 ns later on an RC delay inside
+clkgen, when the step has grown back. Every stop of the three sign-off runs
+came 1.4 to 2.7 ns after a rising clk edge. A 1 ns step limit, an ideal
+resistor in place of the delay's rppd and a truncation tolerance of 1 each
+ran the case through as well; the xmu and maxord options did not.
+
+The fixture now holds two flat pulse sources whose corners are time points
+every 0.5 ns from 1 to 4.5 ns after each rising clk edge, which covers the
+opening of p2 at every corner. After each time point ngspice starts again
+from a step of at most 50 ps, so the chain is entered on short steps. They
+change no node of the macro. The failed case runs through with them
+(0.00008 %) and with them and the truncation tolerance of note 2.17
+(0.00009 %). One case cannot show that the knife edge is gone; the whole
+sign-off run that follows this note is the first test of it.
+
+2.17 Truncation tolerance
+-------------------------
+
+A gain run at tt took 74 s of CPU: 11,511 accepted and 3,780 rejected time
+points and 56,378 iterations, 92 % of the time in the device loads. A
+quarter of the time points were rejected, and an itl4 of 25 left every
+count unchanged, so the rejections came from the truncation test and not
+from Newton. Three quarters of the time points fall in the 10 ns after each
+clk edge. With a truncation tolerance (trtol) of 15 in place of 7 the run
+took 63 s, with 30 50 s and with 60 36 s, and the gain error moved by at most
+0.00004 % and the output common mode by at most 0.04 mV; the trapezoidal
+method took 62 s. The charge of the PSP devices is a state of their
+terminal voltages, so a longer step moves an edge in time but no charge,
+and the settled levels that the rows read stay put. The transient decks of
+the macro run at a truncation tolerance of 60, compared once with the
+default on the sign-off run of commit 44a81cf (design review, section Run
+times). The ramp bench runs at 30, because at 60 its timing rows moved by
+up to 0.09 ns (input_release at tt, 1.107 ns against 1.193 ns). The stress bench keeps the default, because its figures are peaks
+that a longer step can miss: at 30 the largest boost over vdd at tt read
+27.6 mV against 33.4 mV. The sine bench runs at 15 (note 2.15 and the
+bench's own comment).
 
 3 Layout
 ========

@@ -30,9 +30,10 @@ SHOWN_ORDERS  = 9
 # SFDR counts but no harmonic of the stage explains.
 COMPARED_ORDERS = 9
 
-# reltol and step limit of the deck, and the halved pair it is compared with once
-TOLERANCES = {"stated": {"reltol": 1.5e-4, "tmax": "1n"},
-              "halved": {"reltol": 7.5e-5, "tmax": "0.5n"}}
+# reltol, truncation tolerance and step limit of the deck, and the halved set
+# it is compared with once
+TOLERANCES = {"stated": {"reltol": 1.5e-4, "trtol": 15, "tmax": "1n"},
+              "halved": {"reltol": 7.5e-5, "trtol": 7.5, "tmax": "0.5n"}}
 
 
 # ---------------------------------------------------------------------------
@@ -144,7 +145,8 @@ def sine_main(tolerance):
     settings = TOLERANCES[tolerance]
     print(f"corner {corner} at {temp:g} C, {POINTS} samples of {CYCLES} cycles at 5 MS/s, "
           f"{AMPLITUDE:g} V differential input peak; transistors from the whole macro at reltol "
-          f"{settings['reltol']:g} and a {settings['tmax']} step limit, model fitted at the corner")
+          f"{settings['reltol']:g}, trtol {settings['trtol']:g} and a {settings['tmax']} step limit, "
+          "model fitted at the corner")
     for name, value in values.items():
         print(f"{name} = {value:.6g}")
 

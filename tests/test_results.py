@@ -67,3 +67,20 @@ def test_item_without_unit():
     value, unit, limit, where = results.parse_item("0.1504 (at most 0.5) at ff_hot; 4 values from 0.09 to 0.15")
     assert (value, unit, limit, where) == (0.1504, "", "at most 0.5", "ff_hot")
     assert results.figure_text(0.0, "") == "0"
+
+
+def test_failed_run_is_shown(tmp_path):
+    folder = tmp_path / "signoff"
+    failed = ("1 of 16 runs gave no value: at ff_hot code=24, ngspice: doAnalyses: TRAN:  "
+              "Timestep too small; see run.log")
+    for config in results.CONFIGS:
+        (folder / config).mkdir(parents=True)
+        items = [{"name": row["name"], "status": "pass", "text": "1.0 mV (at most 2) at tt"}
+                 for row, _ in results.load_rows(config)]
+        if config == "moorgainstage":
+            items[0] = {"name": items[0]["name"], "status": "fail", "text": failed}
+        (folder / config / "report.json").write_text(json.dumps({"checks": {"spec": {"items": items}}}))
+    entries = results.table_rows(folder)
+    first = entries[0]
+    assert (first["figure"], first["where"], first["status"]) == ("a run failed", "at ff_hot code=24", "run failed")
+    assert all(entry["status"] in ("met", "reported") for entry in entries[1:])

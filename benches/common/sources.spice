@@ -10,6 +10,14 @@ Ibias  vdd    ibias  10u
 Rbias  vdd    ibias  10Meg
 Cbias  ibias  0      100f
 
+* Time points from 1 to 4.5 ns after each rising clk edge. There p2 opens on
+* the hold delay of clkgen and not on a source edge, and a step of 0.5 to 1 ns
+* that ran into the opening stopped a run now and then with a time step too
+* small (failure note 2.14). Each corner of these flat pulses is a time point
+* after which the step starts small again.
+Vtpa   tpa    0      pulse(0 0 {period+1n} 0.5n 0.5n 0.5n {period})
+Vtpb   tpb    0      pulse(0 0 {period+3n} 0.5n 0.5n 0.5n {period})
+
 * clock through 50 Ohm
 Rclk   clks   clk    50
 
