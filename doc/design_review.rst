@@ -808,7 +808,10 @@ time in the sign-off run and seven at a time in the new form.
        residual 25.8 uV against 11.7 uV)
      - 242 and 228, 198 and 190 (sine only, six at a time)
 
-The long form of the sine bench is a run of the same commit with the time
-points at the default tolerance, because the sign-off run of commit 44a81cf
+These runs had the first time points of failure note 2.16, two pulse
+sources; the PWL source that replaced them read a gain error of -0.042815 %
+and an output common mode of -3.150 mV on sample 1 at tt, against -0.04278 %
+and -3.288 mV. The long form of the sine bench is a run of the same commit
+with the time points at the default tolerance, because the sign-off run of commit 44a81cf
 printed 99.86 and 102.01 dB there. The largest move is the common-mode error
 after start-up, 0.11 mV against a limit of 20 mV.

@@ -453,14 +453,30 @@ came 1.4 to 2.7 ns after a rising clk edge. A 1 ns step limit, an ideal
 resistor in place of the delay's rppd and a truncation tolerance of 1 each
 ran the case through as well; the xmu and maxord options did not.
 
-The fixture now holds two flat pulse sources whose corners are time points
-every 0.5 ns from 1 to 4.5 ns after each rising clk edge, which covers the
-opening of p2 at every corner. After each time point ngspice starts again
-from a step of at most 50 ps, so the chain is entered on short steps. They
-change no node of the macro. The failed case runs through with them
-(0.00008 %) and with them and the truncation tolerance of note 2.17
-(0.00009 %). One case cannot show that the knife edge is gone; the whole
-sign-off run that follows this note is the first test of it.
+The fixture then held two flat pulse sources whose corners were time points
+every 0.5 ns from 1 to 4.5 ns after each rising clk edge. After each time
+point ngspice starts again from a short step, so the chain was entered on
+short steps. The failed case ran through with them (0.00008 %), and with
+them and the truncation tolerance of note 2.17 (0.00009 %). The sign-off run
+of commit 45f7803 stopped one settle_codes run (ss_cold, code 63) the same
+way 5.48 ns after a rising edge, outside that window: there the last steps
+grew to 0.25 and 0.49 ns while the RC node of the gap delay rose through the
+threshold of its inverter, just before p1a, p1b and p1 rise and the boost
+sequence runs. A list of the edges of clkgen and the switches block at
+ss_cold found RC-timed events up to 13.4 ns after the rising edge (the hold
+delay at 2.6 ns, p2 falling at 4.0 ns, the gap delay at 5.2 ns, p1 rising at
+6.8 ns, the boost sequence up to 13.4 ns) and up to 5.3 ns after the falling
+edge (the gap delay after which p2 rises at 4.0 ns).
+
+The fixture now holds one flat PWL source, repeated every period, whose
+corners are time points every 1 ns from 1 to 13 ns after each rising edge
+and from 1 to 5 ns after each falling edge. No step in those windows grew
+past 0.53 ns in a gain run at tt, about half the steps that stopped the
+runs. Both failed cases run through with it (the ff_hot case to 0.00009 %,
+the ss_cold case to the end of a cut run at 3.7 us), and a gain run at tt took 36.5 s of CPU against 35.8 s
+with the two pulse sources; time points every 0.5 ns took 44.8 s. The
+source changes no node of the macro. Two cases cannot show that the knife
+edge is gone; each whole sign-off run is a further test of it.
 
 2.17 Truncation tolerance
 -------------------------

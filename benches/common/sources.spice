@@ -10,13 +10,18 @@ Ibias  vdd    ibias  10u
 Rbias  vdd    ibias  10Meg
 Cbias  ibias  0      100f
 
-* Time points from 1 to 4.5 ns after each rising clk edge. There p2 opens on
-* the hold delay of clkgen and not on a source edge, and a step of 0.5 to 1 ns
-* that ran into the opening stopped a run now and then with a time step too
-* small (failure note 2.14). Each corner of these flat pulses is a time point
-* after which the step starts small again.
-Vtpa   tpa    0      pulse(0 0 {period+1n} 0.5n 0.5n 0.5n {period})
-Vtpb   tpb    0      pulse(0 0 {period+3n} 0.5n 0.5n 0.5n {period})
+* Time points every 1 ns from 1 to 13 ns after each rising clk edge and
+* from 1 to 5 ns after each falling edge. There clkgen and the boost sequence
+* switch on RC delays of their own and not on a source edge, and a step of
+* 0.5 to 1 ns that ran into such an edge (p2 opening after the hold delay, p1
+* rising after the gap delay) stopped a run now and then with a time step too
+* small (failure note 2.16). After each time point ngspice starts again from
+* a step of at most 0.1 ns, and no step there grew past 0.53 ns in a gain run
+* at tt, about half the steps that stopped those runs. The source is flat, so
+* it changes no node of the macro.
+Vtp    tp     0      pwl(0 0 1n 0 2n 0 3n 0 4n 0 5n 0 6n 0 7n 0 8n 0 9n 0
++ 10n 0 11n 0 12n 0 13n 0 {period/2+1n} 0 {period/2+2n} 0 {period/2+3n} 0
++ {period/2+4n} 0 {period/2+5n} 0 {period} 0) r=0
 
 * clock through 50 Ohm
 Rclk   clks   clk    50
