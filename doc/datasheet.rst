@@ -30,7 +30,7 @@ The OTA, the two CMFB cells and the capacitor array are drawn. The clock
 generator, the bottom-plate switches, the top-plate switches, the bias block,
 the references and the trim DAC are hand-written SPICE subcircuits, simulated
 with junction areas and estimated wire loads. Every figure of this datasheet names the run that made it. The
-sign-off figures come from the sign-off run of commit 44a81cf, a run of ``make check`` on a clean clone
+sign-off figures come from the sign-off run of commit 8200ff7, a run of ``make check`` on a clean clone
 with the extracted OTA, CMFB cells and capacitor array.
 
 2 Pins and timing
@@ -54,14 +54,14 @@ is valid at the end of p2, which is the rising edge of clk, and the ADC must
 sample on that edge. p2 stays closed for a fixed delay after the edge, and
 voutp - voutn stays within half an LSB (0.49 mV) of its value at the edge
 for the time listed as output hold. The timing figures are listed in the
-following table (the sign-off run of commit 44a81cf, worst of the four corners).
+following table (the sign-off run of commit 8200ff7, worst of the four corners).
 
 =========================================== ========= ============ ======
 Parameter                                   Limit     Worst figure Corner
 =========================================== ========= ============ ======
-output hold after the rising clk edge       >= 1.5 ns 1.94 ns      ff_hot
-p1a below vcmi before an input gate lets go >= 0 ns   0.997 ns     ff_hot
-input gates off before p2 rises 10 %        >= 0 ns   0.935 ns     ff_hot
+output hold after the rising clk edge       >= 1.5 ns 1.93 ns      ff_hot
+p1a below vcmi before an input gate lets go >= 0 ns   1.00 ns      ff_hot
+input gates off before p2 rises 10 %        >= 0 ns   0.927 ns     ff_hot
 =========================================== ========= ============ ======
 
 3 Operating range
@@ -117,7 +117,7 @@ meets 0.05 % at 10 MS/s at every corner (row model_settle10).
 =================
 
 The untrimmed input offset reads -2.54 mV (3 sigma of 12 mismatch
-samples at tt, the sign-off run of commit 44a81cf). The trim DAC steers 63 unit currents between the two
+samples at tt, the sign-off run of commit 8200ff7). The trim DAC steers 63 unit currents between the two
 folding nodes, and its unit current comes from a gm replica of the input pair
 driven by an ibias current in an rppd resistor, so the input-referred step
 follows the pair over temperature and not the supply. The step is about
@@ -129,17 +129,17 @@ each bit from the MSB down by the sign of the averaged output offset and ends
 by comparing the final code with its upper neighbour, keeping the smaller
 residual. Because one step at the output (0.8 mV) is smaller than one ADC LSB
 (0.98 mV), each decision averages 64 conversions with the stage's own noise
-as dither. The trim figures are listed in the following table (the sign-off run of commit 44a81cf,
+as dither. The trim figures are listed in the following table (the sign-off run of commit 8200ff7,
 12 mismatch samples at tt, and the bench trimdac_temp at every corner).
 
 ===================================== ============ ==============
 Figure                                Limit        Worst figure
 ===================================== ============ ==============
 residual at 27 C, 3 sigma             0.5 mV       -0.368 mV
-residual at -40 C, every sample       1.5 mV       0.348 mV
+residual at -40 C, every sample       1.5 mV       0.347 mV
 residual at 125 C, every sample       1.5 mV       0.532 mV
 residual at 1.08 and 1.32 V, 3 sigma  0.5 mV       -0.515 mV
-step change at -40 and 125 C          10 %         8.97 %
+step change at -40 and 125 C          10 %         8.98 %
 the same, DAC bench, every corner     10 %         6.64 %
 ===================================== ============ ==============
 
@@ -147,7 +147,7 @@ The 10 uA that feeds the trim DAC is cascoded, so the step does not grow with
 the supply. The residual of each die still grows by 30 to 80 % at one end of
 the supply, and on the 12 dice of this run its 3 sigma misses the project's
 0.5 mV (failure note 1.19). The residuals of the dice of the sign-off run of
-commit d2a3236, on the design before the boosted gates, are plotted below.
+commit 8200ff7 are plotted below.
 
 .. image:: plots/trim_residuals.png
 
@@ -172,7 +172,7 @@ so a search takes 9 decisions of 66 conversions, about 120 us at 5 MS/s. Its
 testbench runs 102 dies from -13 to +13 mV in both transfer senses against a
 model of the stage that quantizes to 10 bits and adds 0.3 mV of output
 noise. The logic and flow figures are listed in the following table
-(the sign-off run of commit 44a81cf).
+(the sign-off run of commit 8200ff7).
 
 ======================================= ======== ============
 Figure                                  Limit    Result
@@ -196,7 +196,7 @@ noise bench holds the macro in its sample and its amplify configuration,
 integrates the .noise density of each from 10 Hz, and adds the kT/C of the
 sampling capacitance, which it measures electrically in the same run. The
 figure is 151.4 uV at ff_hot temp=125 input-referred against 180 uV at code 32, and worst 153.0 uV at ff_hot code=63 temp=125 at
-codes 0 and 63 (the sign-off run of commit 44a81cf). The
+codes 0 and 63 (the sign-off run of commit 8200ff7). The
 amplify-phase output noise density at tt at 125 C is plotted below.
 
 .. image:: plots/noise_tt.png
@@ -205,21 +205,20 @@ amplify-phase output noise density at tt at 125 C is plotted below.
 ===================
 
 The ramp through the whole macro at tt and its deviation from 2 x input are
-plotted below from the ramp samples of the sign-off run of commit 44a81cf. The settling, loop-gain and
+plotted below from the ramp samples of the sign-off run of commit 8200ff7. The settling, loop-gain and
 noise plots were written by doc/plots/curves.py from its own runs of those
-benches at tt on commit d2a3236, before the boosted input gates, and were not
-drawn again.
+benches at tt on the circuits and benches of commit 8200ff7.
 
 .. image:: plots/ramp_tt.png
 
 A full-scale step settles as plotted below, and the settling error at the end
-of the amplify phase is 0.00331 % at ss_cold against 0.05 % (the sign-off run of commit 44a81cf).
+of the amplify phase is 0.00343 % at ss_cold against 0.05 % (the sign-off run of commit 8200ff7).
 
 .. image:: plots/settle_tt.png
 
 The differential loop gain in the amplify configuration is plotted below. The
 phase margin is at least 61.3 deg at ff_hot and that of the common-mode loops at
-least 120.8 deg at ss_hot (the sign-off run of commit 44a81cf).
+least 120.8 deg at ss_hot (the sign-off run of commit 8200ff7).
 
 .. image:: plots/loop_tt.png
 
@@ -230,17 +229,17 @@ Each input gate is an NMOS whose gate is lifted to the input plus a boost
 stored on a 0.4 pF cap_cmim, so its gate-to-source voltage stays near 0.82 V
 at ss_cold and 0.91 V at ff_hot wherever the input is. A coherent full-scale
 sine of 15 cycles in 32 samples (2.34 MHz at 5 MS/s) through 100 Ohm per side
-is sampled as listed in the following table (the sign-off run of commit 44a81cf, bench sfdr, the
+is sampled as listed in the following table (the sign-off run of commit 8200ff7, bench sfdr, the
 whole macro at reltol 1.5e-4, a truncation tolerance of 15 and a 1 ns
 step).
 
 ======= =============== ===================
 Corner  Transistor SFDR Model harmonic miss
 ======= =============== ===================
-tt      106.1 dB        0 dB               
-ss_cold 99.9 dB         0 dB               
+tt      106.6 dB        0 dB               
+ss_cold 99.7 dB         0 dB               
 ss_hot  95.8 dB         0 dB               
-ff_hot  102.0 dB        0 dB               
+ff_hot  100.7 dB        0 dB               
 ======= =============== ===================
 
 The same bench at half the tolerances of its earlier form (reltol 7.5e-5,
@@ -253,16 +252,16 @@ at ss_cold.
 The boost circuit keeps every device of the switches block within the
 supply, its junctions reverse-biased and no gate beyond the supply over an
 unformed channel, except on the edges of its sequence logic, where the stress
-bench reads the figures of the following table (the sign-off run of commit 44a81cf). The two rows that
+bench reads the figures of the following table (the sign-off run of commit 8200ff7). The two rows that
 are missed stand in the pending list.
 
 ======= ============= ================ =========================
 Corner  Pair over vdd Junction forward Gate over vdd, no channel
 ======= ============= ================ =========================
-tt      33.4 mV       30.7 mV          0 mV                     
-ss_cold 74.4 mV       74.4 mV          0 mV                     
-ss_hot  80.7 mV       31.9 mV          0 mV                     
-ff_hot  29.5 mV       40.5 mV          0 mV                     
+tt      44.4 mV       44.4 mV          0 mV                     
+ss_cold 74.6 mV       74.6 mV          0 mV                     
+ss_hot  79.2 mV       38.4 mV          0 mV                     
+ff_hot  29.6 mV       39.9 mV          0 mV                     
 ======= ============= ================ =========================
 
 9 Model
@@ -287,7 +286,7 @@ on a network bench of the input gates, sources, array, top-plate switches,
 clock and references built with the former transmission gates, where the
 term is large: at ss_cold the network reads an SFDR of 40.0 dB and the model
 differs in its third harmonic by 0.706 dB at ss_cold. The model figures are listed in
-the following table (the sign-off run of commit 44a81cf), with the SFDR of the long record (79 cycles in
+the following table (the sign-off run of commit 8200ff7), with the SFDR of the long record (79 cycles in
 1024 samples) and of the 2.34 MHz record of the sine bench.
 
 ======= ========== ========== ===== ========= ============= =========
@@ -296,12 +295,12 @@ Corner  Model miss Ideal miss Ratio SFDR long SFDR 2.34 MHz 10 MS/s
 tt      0.071 mV   0.589 mV   0.121 109.2 dB  108.9 dB      6.5e-11 %
 ss_cold 0.038 mV   0.495 mV   0.077 109.1 dB  105.2 dB      3.4e-07 %
 ss_hot  0.067 mV   0.743 mV   0.090 97.1 dB   97.0 dB       0.0013 %
-ff_hot  0.091 mV   0.707 mV   0.128 105.2 dB  105.2 dB      0.0037 %
+ff_hot  0.092 mV   0.708 mV   0.130 105.2 dB  105.2 dB      0.0037 %
 ======= ========== ========== ===== ========= ============= =========
 
 The two-pole fit leaves out a slow tail of about 5 ns in the block step, so
 the model reads less settling error at 10 MS/s than the transistors (for
-example 6.5e-11 % against 0.00074 % at tt), both far inside 0.05 %. Records too
+example 6.5e-11 % against 0.0009 % at tt), both far inside 0.05 %. Records too
 long for CI, a 1024-point linearity sweep, a long spectrum near fs/2 and the
 settling against the sample rate from 5 to 20 MS/s, are in
 doc/model_records.rst. They were made before the model had its tracking stage

@@ -405,7 +405,7 @@ table.
 A designer's review of the signed-off design and a reading of the plan for
 the hard macro found the cases below. The runs named here were made on the
 commit that carries the fix, and the sign-off figures come from
-the sign-off run of commit 44a81cf.
+the sign-off run of commit 8200ff7.
 
 .. list-table::
    :header-rows: 1
@@ -425,7 +425,7 @@ the sign-off run of commit 44a81cf.
        its rising edge only. The row now reads voutp - voutn at both
        full-scale samples, to the first move of 0.49 mV, at least 1.5 ns,
        with time points every 25 ps for 4 ns after each edge.
-     - output_hold 1.94 ns at ff_hot. The 25 ps points against the bench's plain 2 ns
+     - output_hold 1.93 ns at ff_hot. The 25 ps points against the bench's plain 2 ns
        step read 3.716 and 3.716 ns at ss_cold (sim ramp ss_cold, 88.6 and
        82.0 s of CPU on a 20-period cut of the ramp).
    * - DR-14
@@ -472,9 +472,9 @@ the sign-off run of commit 44a81cf.
        p1a, row input_release holds them off before p2 rises, and the stress
        bench prints the worst terminal pairs of the 46 devices of the
        switches block over a period with both inputs at the extremes.
-     - clock_lead 0.997 ns at ff_hot, input_release 0.935 ns at ff_hot. Stress:
-       boost_oxide 0 mV at tt, boost_pairs 80.7 mV at ss_hot and boost_junctions
-       74.4 mV at ss_cold, both listed after the attempts in the table below.
+     - clock_lead 1.00 ns at ff_hot, input_release 0.927 ns at ff_hot. Stress:
+       boost_oxide 0 mV at tt, boost_pairs 79.2 mV at ss_hot and boost_junctions
+       74.6 mV at ss_cold, both listed after the attempts in the table below.
    * - DR-23
      - A 3 dB agreement near fs/2 compares numerics, the bootstrapped
        harmonics lying near 1 uV.
@@ -542,7 +542,7 @@ from any positive drive.
 9 Run times
 ===========
 
-The wall time of each bench run in the sign-off run of commit 44a81cf is listed in the following
+The wall time of each bench run in the sign-off run of commit 8200ff7 is listed in the following
 table, taken from the times of the first and last file that each run
 wrote. Each run is one ngspice process on one core, so the wall time is
 close to its CPU time. Faults and the block configurations are not in it.
@@ -556,89 +556,92 @@ close to its CPU time. Faults and the block configurations are not in it.
      - Runs
      - In all (min)
    * - flow
-     - 146
+     - 130
      - 1
-     - 2.4
+     - 2.2
    * - gain
-     - 79
      - 40
-     - 52.4
+     - 40
+     - 26.8
    * - kick
-     - 68
+     - 36
      - 4
-     - 4.5
+     - 2.4
    * - logic
      - 2
      - 1
      - 0.0
    * - loop
-     - 61
+     - 37
      - 4
-     - 4.0
+     - 2.5
    * - model
-     - 145
+     - 106
      - 4
-     - 9.7
+     - 7.1
    * - model_rate
      - 44
      - 4
-     - 3.0
+     - 2.9
    * - noise
-     - 120
+     - 77
      - 12
-     - 23.9
+     - 15.4
    * - ota_dc
      - 1
      - 4
      - 0.0
    * - ramp
-     - 139
+     - 91
      - 4
-     - 9.3
+     - 6.1
    * - settle
-     - 69
+     - 37
      - 4
-     - 4.6
+     - 2.5
    * - settle10
-     - 68
+     - 34
      - 1
-     - 1.1
+     - 0.6
    * - settle_codes
-     - 74
+     - 38
      - 16
-     - 19.9
+     - 10.0
    * - sfdr
-     - 297
+     - 237
      - 4
-     - 19.8
+     - 15.8
    * - startup
-     - 84
+     - 45
      - 5
-     - 7.0
+     - 3.8
    * - stress
-     - 63
+     - 62
      - 4
-     - 4.2
+     - 4.1
    * - switches_ron
      - 1
      - 4
      - 0.0
    * - tracking
-     - 369
+     - 340
      - 1
-     - 6.1
+     - 5.7
    * - trim
-     - 207
+     - 108
      - 12
-     - 41.4
+     - 21.7
    * - trimdac_temp
      - 1
      - 4
      - 0.0
 
-The runs of the macro's configuration sum to 214 minutes. The whole CI,
-``bash .ci/run`` on a clean clone with an empty HOME, took 40 minutes on 8
-cores and 237 minutes of CPU, against the budget of 30 and 200 minutes.
+The runs of the macro's configuration sum to 130 minutes. The whole CI,
+``bash .ci/run`` on a clean clone with an empty HOME, took 25 minutes on 8
+cores and 151 minutes of CPU, against the budget of 30 and 200 minutes.
+Before the truncation tolerance and the time points of failure notes 2.16
+and 2.17, the runs of the sign-off run of commit 44a81cf summed to 214
+minutes, and its whole CI took 40 minutes on 8 cores and 237 minutes of CPU.
 
 The table of the sign-off run of commit d2a3236, before the boosted gates,
 summed to 116 minutes for the macro's configuration, and its whole CI took 16

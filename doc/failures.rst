@@ -476,7 +476,10 @@ runs. Both failed cases run through with it (the ff_hot case to 0.00009 %,
 the ss_cold case to the end of a cut run at 3.7 us), and a gain run at tt took 36.5 s of CPU against 35.8 s
 with the two pulse sources; time points every 0.5 ns took 44.8 s. The
 source changes no node of the macro. Two cases cannot show that the knife
-edge is gone; each whole sign-off run is a further test of it.
+edge is gone; each whole sign-off run is a further test of it. The sign-off
+run of commit 8200ff7, the first with the PWL source, met no time step too
+small in its 114 runs of the whole macro and its 4 sine runs under fault
+boost_plate.
 
 2.17 Truncation tolerance
 -------------------------

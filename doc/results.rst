@@ -1,4 +1,4 @@
-.. written by doc/results.py from the sign-off run of commit 44a81cf; do not edit
+.. written by doc/results.py from the sign-off run of commit 8200ff7; do not edit
 
 .. list-table::
    :header-rows: 1
@@ -14,28 +14,28 @@
    * - function_tt
      - specification
      - at most 2 mV
-     - 0.2282 mV
+     - 0.2284 mV
      - tt
      - extracted core
      - met
    * - function
      - specification
      - at most 2 mV
-     - 0.3889 mV
+     - 0.3888 mV
      - ss_hot
      - extracted core
      - met
    * - settling
      - specification
      - at most 0.05 %
-     - 0.00331 %
+     - 0.00343 %
      - ss_cold
      - extracted core
      - met
    * - gain_error
      - specification
      - at least -0.3, at most 0.3 %
-     - -0.1131 %
+     - -0.1132 %
      - ss_hot, 3 sigma of 10 samples
      - extracted core
      - met
@@ -49,7 +49,7 @@
    * - offset_trimmed
      - specification
      - at least -0.5, at most 0.5 mV
-     - -0.3682 mV
+     - -0.3678 mV
      - tt, 3 sigma of 12 samples
      - extracted core
      - met
@@ -63,14 +63,14 @@
    * - offset_cold
      - specification
      - at least -1.5, at most 1.5 mV
-     - 0.3476 mV
+     - 0.3472 mV
      - tt sample 7
      - extracted core
      - met
    * - offset_hot
      - specification
      - at least -1.5, at most 1.5 mV
-     - 0.5322 mV
+     - 0.532 mV
      - tt sample 12
      - extracted core
      - met
@@ -98,14 +98,14 @@
    * - startup
      - specification
      - at least -20, at most 20 mV
-     - 6.043 mV
+     - 6.04 mV
      - ss_cold
      - extracted core
      - met
    * - model_match
      - specification
      - at most 1 mV
-     - 0.09083 mV
+     - 0.09183 mV
      - ff_hot
      - model
      - met
@@ -154,10 +154,31 @@
    * - settling_10msps
      - specification
      - at most 0.05 %
-     - 0.00074 %
+     - 0.0009 %
      - tt
      - extracted core
      - reported
+   * - tracking_plain
+     - project
+     - at most 3 dB
+     - 0.7062 dB
+     - ss_cold
+     - extracted core
+     - met
+   * - sfdr_nyquist
+     - project
+     - at least 70 dB
+     - 95.8 dB
+     - ss_hot
+     - extracted core
+     - met
+   * - model_harmonic
+     - project
+     - at most 3 dB
+     - 0 dB
+     - tt
+     - extracted core
+     - met
    * - switch_ron
      - project
      - at most 500 Ohm
@@ -188,64 +209,64 @@
      - met
    * - settling_codes
      - project
-     - -
-     - a run failed
-     - at ff_hot code=24
+     - at most 0.05 %
+     - 0.00391 %
+     - ss_cold code 0
      - extracted core
-     - run failed
+     - met
    * - cmfb1_kick
      - project
      - at most 10 %
-     - 0.9893 %
+     - 1.002 %
      - ss_cold
      - extracted core
      - met
    * - cmfb1_kick_later
      - project
      - at most 10 %
-     - 0.513 %
+     - 0.5029 %
      - ss_cold
      - extracted core
      - met
    * - startup_cold_high
      - project
      - at least -20, at most 20 mV
-     - 1.798 mV
+     - 1.643 mV
      - ff_hot at -40
      - extracted core
      - met
    * - clock_lead
      - project
      - at least 0 ns
-     - 0.997 ns
+     - 1.003 ns
      - ff_hot
      - extracted core
      - met
    * - input_release
      - project
      - at least 0 ns
-     - 0.935 ns
+     - 0.927 ns
      - ff_hot
      - extracted core
      - met
    * - output_hold
      - project
      - at least 1.5 ns
-     - 1.943 ns
+     - 1.931 ns
      - ff_hot
      - extracted core
      - met
    * - boost_pairs
      - project
      - at most 0 mV
-     - 80.7 mV
+     - 79.2 mV
      - ss_hot
      - extracted core
      - missed, listed
    * - boost_junctions
      - project
      - at most 0 mV
-     - 74.4 mV
+     - 74.6 mV
      - ss_cold
      - extracted core
      - missed, listed
@@ -270,45 +291,24 @@
      - ff_hot code 63 at 125
      - extracted core
      - met
-   * - sfdr_nyquist
-     - project
-     - at least 70 dB
-     - 95.8 dB
-     - ss_hot
-     - extracted core
-     - met
-   * - model_harmonic
-     - project
-     - at most 3 dB
-     - 0 dB
-     - tt
-     - extracted core
-     - met
-   * - tracking_plain
-     - project
-     - at most 3 dB
-     - 0.7062 dB
-     - ss_cold
-     - extracted core
-     - met
    * - offset_supply
      - project
      - at least -0.5, at most 0.5 mV
-     - -0.5149 mV
+     - -0.5146 mV
      - tt, 3 sigma of 12 samples
      - extracted core
      - missed, listed
    * - trim_step_spread
      - project
      - at most 10 %
-     - 8.971 %
+     - 8.976 %
      - tt sample 7
      - extracted core
      - met
    * - model_match_ratio
      - project
      - at most 0.5
-     - 0.1285
+     - 0.1297
      - ff_hot
      - model
      - met

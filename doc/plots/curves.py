@@ -144,8 +144,10 @@ def write_config(path, decks):
             entry["minutes"] = minutes[bench]
         lines += toml_table("bench", entry)
 
-    # rows of these benches, so the run also prints their verdicts
-    for row in limits.get("spec", []) + project.get("spec", []):
+    # the specification's rows of these benches, so the run also prints their
+    # verdicts; the project's rows are left out, because noise_codes would add
+    # runs at codes 0 and 63 beside the plotted one at code 32
+    for row in limits.get("spec", []):
         if row["figure"].split(".")[0] not in decks:
             continue
         if "samples" in row or row.get("stretch"):
