@@ -14,7 +14,7 @@ from pathlib import Path
 import numpy as np
 from scipy.optimize import least_squares
 
-from . import model
+from . import CELLS, model
 from .crossings import value as _toml
 from .simcli import corner_from_arguments
 
@@ -32,7 +32,6 @@ BENCHES = [
     ("model_amplify",  "benches/blocks/model_amplify.sp"),
     ("sampling_gate",  "benches/blocks/sampling_gate.sp"),
 ]
-CELLS = ["ota", "cmfb", "bias", "refgen", "clkgen", "switches", "topplate", "caparray", "trimdac"]
 
 # steps of model_amplify.sp, timed from the middle of the first 1 ns edge
 STEP_START   = 2.5e-9

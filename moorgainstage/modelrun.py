@@ -6,9 +6,9 @@ import sys
 
 import numpy as np
 
-from . import model
+from . import CELLS, model
 from .measure import MeasurementError, sfdr
-from .modelfit import (BENCHES, CELLS, BenchError, derived, environment, fit_corner,
+from .modelfit import (BENCHES, BenchError, derived, environment, fit_corner,
                        numbered_samples, run_deck)
 
 RAMP_DECK = "benches/ramp.sp"

@@ -8,9 +8,9 @@ import sys
 
 import numpy as np
 
-from . import model
+from . import CELLS, model
 from .measure import MeasurementError, sine_figures
-from .modelfit import (BUILDS, CELLS, BenchError, FitError, capacitances, environment, figures,
+from .modelfit import (BUILDS, BenchError, FitError, capacitances, environment, figures,
                        fit_corner, network_parameters, network_samples, numbered_samples, run_deck)
 
 SINE_DECK     = "benches/sfdr.sp"

@@ -9,12 +9,12 @@ import sys
 import tomllib
 from pathlib import Path
 
+from . import CELLS
 from .ngspice import Session, SimulationError
 from .trim import BITS, search
 
 ROOT = Path(__file__).resolve().parent.parent
 DECK = ROOT / "benches" / "trim.sp"
-CELLS = ["ota", "cmfb", "bias", "refgen", "clkgen", "switches", "topplate", "caparray", "trimdac"]
 KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice"
 MODELS = KIT / "models"
 

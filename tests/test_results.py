@@ -45,13 +45,20 @@ def test_missing_report_fails(tmp_path):
         results.table_rows(tmp_path)
 
 
-def test_readme_without_markers_fails(tmp_path):
-    folder = tmp_path / "signoff"
+def write_reports(folder, first_macro_item=None):
+    """A passing report for every configuration, the macro's first item replaced if given."""
     for config in results.CONFIGS:
         (folder / config).mkdir(parents=True)
         items = [{"name": row["name"], "status": "pass", "text": "1.0 mV (at most 2) at tt"}
                  for row, _ in results.load_rows(config)]
+        if config == "moorgainstage" and first_macro_item:
+            items[0] = {"name": items[0]["name"], **first_macro_item}
         (folder / config / "report.json").write_text(json.dumps({"checks": {"spec": {"items": items}}}))
+
+
+def test_readme_without_markers_fails(tmp_path):
+    folder = tmp_path / "signoff"
+    write_reports(folder)
     readme = tmp_path / "README.md"
     readme.write_text("no markers here\n")
     assert results.main(["--run", "a test run", "--folder", str(folder), "--readme", str(readme),
@@ -73,13 +80,7 @@ def test_failed_run_is_shown(tmp_path):
     folder = tmp_path / "signoff"
     failed = ("1 of 16 runs gave no value: at ff_hot code=24, ngspice: doAnalyses: TRAN:  "
               "Timestep too small; see run.log")
-    for config in results.CONFIGS:
-        (folder / config).mkdir(parents=True)
-        items = [{"name": row["name"], "status": "pass", "text": "1.0 mV (at most 2) at tt"}
-                 for row, _ in results.load_rows(config)]
-        if config == "moorgainstage":
-            items[0] = {"name": items[0]["name"], "status": "fail", "text": failed}
-        (folder / config / "report.json").write_text(json.dumps({"checks": {"spec": {"items": items}}}))
+    write_reports(folder, {"status": "fail", "text": failed})
     entries = results.table_rows(folder)
     first = entries[0]
     assert (first["figure"], first["where"], first["status"]) == ("a run failed", "at ff_hot code=24", "run failed")
