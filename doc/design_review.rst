@@ -743,7 +743,9 @@ forms.
 The transient decks then gained the time points of failure note 2.16 and a
 truncation tolerance (trtol) of 60 in place of 7, the ramp bench 30 and the
 sine bench 15 (failure note 2.17); the stress bench keeps 7. Each bench was
-run once at tt in the new form with ``signoff sim --corner tt --samples 2``
+run once at tt in the new form, on the extracted core (extracted OTA, CMFB
+cells and capacitor array, the other blocks from their schematics), with
+``signoff sim --corner tt --samples 2``
 on commit df36014 with the shunt of 10 GOhm, which has the circuits of commit
 44a81cf, and is compared with the sign-off run of commit 44a81cf in the
 following table. The CPU times are wall times of single runs, eight at a

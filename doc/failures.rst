@@ -441,7 +441,8 @@ read 24.3 mV (3 sigma of 10 dice) against 18.8 mV, model_harmonic 10.9 dB
 at ss_cold against 0 dB, and the trim step spread of one tt die 12.7 %
 against 7.6 %. The shunt is back at 10 GOhm.
 
-The failed settle_codes case (ff_hot, code 24) was then read step by step.
+The failed settle_codes case (ff_hot, code 24, extracted core) was then
+read step by step.
 The last two accepted steps grew to 0.28 and 0.57 ns while the RC node of the
 hold delay in clkgen fell through the threshold of its inverter, so the next
 step, up to twice as long, took in the whole chain that opens p2 and leaves
@@ -484,7 +485,8 @@ boost_plate.
 2.17 Truncation tolerance
 -------------------------
 
-A gain run at tt took 74 s of CPU: 11,511 accepted and 3,780 rejected time
+A gain run at tt on the extracted core (commit df36014 with the 10 GOhm
+shunt) took 74 s of CPU: 11,511 accepted and 3,780 rejected time
 points and 56,378 iterations, 92 % of the time in the device loads. A
 quarter of the time points were rejected, and an itl4 of 25 left every
 count unchanged, so the rejections came from the truncation test and not
