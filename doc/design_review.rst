@@ -639,6 +639,11 @@ close to its CPU time. Faults and the block configurations are not in it.
 The runs of the macro's configuration sum to 130 minutes. The whole CI,
 ``bash .ci/run`` on a clean clone with an empty HOME, took 25 minutes on 8
 cores and 151 minutes of CPU, against the budget of 30 and 200 minutes.
+The same CI took 26.4 minutes and 157 minutes of CPU on commit 1bbf121,
+which changed docs only, and 27.8 minutes and 166 minutes of CPU on commit
+0211c2b, whose code differs only by one shared list of the macro's cells;
+the spread is that of the machine, and the wall time has about two minutes
+of margin.
 Before the truncation tolerance and the time points of failure notes 2.16
 and 2.17, the runs of the sign-off run of commit 44a81cf summed to 214
 minutes, and its whole CI took 40 minutes on 8 cores and 237 minutes of CPU.
