@@ -3,6 +3,11 @@ clkgen phase timing with the switch loads
 * clkgen_tran.sp  phase gaps, lead, edges and current of clkgen
 * ---------------------------------------------------------------------------
 
+* Only the clkgen cell is supplied, so the cells it drives are included here
+.include spice/switches.spice
+.include spice/topplate.spice
+.include spice/cmfb.spice
+
 * ---------------------------------------------------------------------------
 * Supplies and clock
 * ---------------------------------------------------------------------------
@@ -127,6 +132,8 @@ let gap_rise_ns       = 1e9 * (vecmin(on1) - vecmax(off2))
 let gap_fall_ns       = 1e9 * (vecmin(on2) - vecmax(off1))
 let overlap_rise_ns   = 1e9 * (vecmin(son1) - vecmax(soff2))
 let overlap_fall_ns   = 1e9 * (vecmin(son2) - vecmax(soff1))
+compose gaps values $&overlap_rise_ns $&overlap_fall_ns
+let nonoverlap_ns     = vecmin(gaps)
 let lead_ns           = 1e9 * (vecmin(qoff1) - q_p1a_off)
 let edge_max_ns       = 1e9 * vecmax(edges)
 let hold_ns           = 1e9 * (vecmin(hold) - t_clk_rise)
@@ -136,6 +143,7 @@ echo "gap_rise_ns = $&gap_rise_ns"
 echo "gap_fall_ns = $&gap_fall_ns"
 echo "nonoverlap_rise_ns = $&overlap_rise_ns"
 echo "nonoverlap_fall_ns = $&overlap_fall_ns"
+echo "nonoverlap_ns = $&nonoverlap_ns"
 echo "lead_ns = $&lead_ns"
 echo "edge_max_ns = $&edge_max_ns"
 echo "hold_ns = $&hold_ns"

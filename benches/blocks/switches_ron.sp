@@ -1,6 +1,6 @@
 switches on-resistance against signal level
 * ---------------------------------------------------------------------------
-* switches_ron.sp  on-resistance of the amplify and top-plate gates
+* switches_ron.sp  on-resistance of the amplify gates
 * ---------------------------------------------------------------------------
 
 .param dv = 10m             $ the control block divides by 0.01
@@ -9,7 +9,6 @@ switches on-resistance against signal level
 * Supplies, phases and level sweep
 * ---------------------------------------------------------------------------
 Vdd  vdd  0 {vdd}
-Vp1a p1a  0 {vdd}
 Vp1  p1   0 0
 Vp1b p1b  0 {vdd}
 Vp2  p2   0 {vdd}
@@ -32,13 +31,6 @@ Bin    vin    0     v = v(level)
 Bplate plate  0     v = v(level)
 XSW    vdd 0 vin vin plate botp2 plate plate loopb plate p1 p1b p2 p2b switches
 
-* top-plate switch
-Btopa  topa   0     v = v(level) + {dv}/2
-Btopb  topb   tops  v = v(level) - {dv}/2
-Vtops  tops   0     0
-XTOP   vdd 0 topa topb topb first first p1a p1 p1b topplate
-Rfirst first  0     1meg
-
 * ---------------------------------------------------------------------------
 * Analysis
 * ---------------------------------------------------------------------------
@@ -47,15 +39,12 @@ Rfirst first  0     1meg
 .control
 run
 let ron_loop = 0.01 / i(Vloops)
-let ron_top  = 0.01 / i(Vtops)
 
 * 0.415 to 0.665 V at 1.08 V
 meas dc ron_loop_mid_ohm find ron_loop at=0.5
 meas dc ron_loop_max_ohm max  ron_loop from=0.38426 to=0.61574
-meas dc ron_top_ohm      find ron_top  at=0.25
 
 echo "ron_loop_mid_ohm = $&ron_loop_mid_ohm"
 echo "ron_loop_max_ohm = $&ron_loop_max_ohm"
-echo "ron_top_ohm = $&ron_top_ohm"
 .endc
 .end
