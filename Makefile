@@ -56,12 +56,12 @@ flow:
 
 gds: $(GDS)
 
-# Magic leaves EXTBlock off the rppd bodies, so a block with resistors has a
-# fix script that adds it to the written GDS.
+# Magic leaves EXTBlock off the rppd bodies, so it is added to every written
+# GDS (a block without resistors is left as it is).
 build/layout/%.gds: layout/%.tcl
 	@mkdir -p build/layout
 	$(MAGIC) $< </dev/null
-	if [ -f layout/$*_fix.py ]; then $(PYTHON_EXE) layout/$*_fix.py $@; fi
+	$(PYTHON_EXE) layout/extblock.py $@
 	@test -s $@
 
 # The macro is signed off on the extracted OTA with the fingers of each

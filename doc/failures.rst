@@ -529,5 +529,5 @@ the lower 40 % of each source and drain strip.
 -------------------
 
 Magic writes rppd bodies without the EXTBlock layer, and the kit's DRC deck
-then refuses them. A short fix script (layout/ota_fix.py) adds the layer to
+then refuses them. A short fix script (layout/extblock.py) adds the layer to
 the written GDS of the OTA, the one drawn block with resistors.

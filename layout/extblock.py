@@ -1,5 +1,5 @@
 # -----------------------------------------------------------------------------
-# ota_fix.py  adds EXTBlock over the rppd resistors of ota.gds
+# extblock.py  adds EXTBlock over the rppd resistors of a GDS
 # -----------------------------------------------------------------------------
 
 import sys
@@ -11,7 +11,7 @@ POLYRES   = (128, 0)
 EXTBLOCK  = (111, 0)
 PSD_OVER  = 0.18
 
-path   = sys.argv[1] if len(sys.argv) > 1 else "build/layout/ota.gds"
+path   = sys.argv[1]
 layout = db.Layout()
 layout.read(path)
 
