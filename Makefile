@@ -16,8 +16,10 @@ TEMP    ?= 27
 DIE     ?= mc01
 CONFIGS := $(wildcard signoff/*.toml)
 RUNS    := $(filter-out %.limits.toml,$(CONFIGS))
+MACRO   := signoff/moorgainstage.toml
+BLOCKS  := $(filter-out $(MACRO),$(RUNS))
 
-.PHONY: sim trim check test gds signoff pending layout model crossings logic flow
+.PHONY: sim trim check test gds merged signoff pending layout model crossings logic flow
 
 # The macro's configuration names the drawn layouts and the merged OTA, so
 # every command that simulates the macro builds them first.
@@ -32,10 +34,17 @@ check: test $(GDS) $(MERGED) signoff pending
 test:
 	$(PYTHON) -m pytest -q tests
 
+# The block configurations are short and mostly one process each, so they run
+# one after another beside the macro's sign-off and print after it.
 signoff:
-	@mkdir -p build; status=0; for config in $(RUNS); do \
-	  signoff run $$config | tee build/signoff-$$(basename $$config .toml).log || status=1; \
-	done; exit $$status
+	@mkdir -p build; \
+	( status=0; for config in $(BLOCKS); do \
+	    signoff run -j 2 $$config > build/signoff-$$(basename $$config .toml).log 2>&1 || status=1; \
+	  done; exit $$status ) & blocks=$$!; \
+	signoff run $(MACRO) | tee build/signoff-moorgainstage.log; macro=$$?; \
+	wait $$blocks; side=$$?; \
+	for config in $(BLOCKS); do cat build/signoff-$$(basename $$config .toml).log; done; \
+	test $$macro -eq 0 -a $$side -eq 0
 
 pending:
 	@echo "signoff/pending:"; cat signoff/pending
@@ -55,6 +64,8 @@ flow:
 # ---------------------------------------------------------------------------
 
 gds: $(GDS)
+
+merged: $(MERGED)
 
 # Magic leaves EXTBlock off the rppd bodies, so it is added to every written
 # GDS (a block without resistors is left as it is).

@@ -59,7 +59,9 @@ while k < cycles
 end
 echo "boost_second_mv = $&second_mv"
 let boost_mv = min(bp_mv, bn_mv)
+let boost_v = boost_mv / 1000
 echo "boost_mv = $&boost_mv"
+echo "boost_v = $&boost_v"
 
 * every time point, the post script keeps the last period
 set wr_vecnames

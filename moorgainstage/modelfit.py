@@ -6,6 +6,7 @@ import argparse
 import math
 import os
 import re
+import shutil
 import subprocess
 import sys
 import tomllib
@@ -14,7 +15,7 @@ from pathlib import Path
 import numpy as np
 from scipy.optimize import least_squares
 
-from . import CELLS, model
+from . import CELLS, model, runlog
 from .crossings import value as _toml
 from .simcli import corner_from_arguments
 
@@ -423,26 +424,13 @@ def write_config(path):
     return path
 
 
-def read_summary(output, bench="model_fit"):
-    """Figures of the line that signoff sim prints for the bench."""
-    for line in output.splitlines():
-        match = re.match(rf"^{bench} [^:]+: (.*)$", line)
-        if match:
-            values = {}
-            for item in match.group(1).split(","):
-                pair = re.fullmatch(r"\s*(\w+)=(\S+)\s*", item)
-                if not pair:
-                    raise BenchError(f"unreadable figure '{item.strip()}'")
-                values[pair.group(1)] = pair.group(2)
-            return values
-    raise BenchError(f"signoff sim printed no figures of {bench}")
-
-
 def fit_at(corner, temp=None, runs=RUNS):
     """Run the fit through signoff sim at a locked corner, at its own or another temperature."""
     config = write_config(ROOT / runs / "model.toml")
+    out = runs / "runs"
+    shutil.rmtree(ROOT / out, ignore_errors=True)
     command = ["signoff", "sim", str(config.relative_to(ROOT)), "model_fit",
-               "--corner", corner["name"], "--out", str(runs / "runs")]
+               "--corner", corner["name"], "--out", str(out)]
     if temp is not None:
         command += ["--at", f"temp={temp:g}"]
     try:
@@ -452,7 +440,11 @@ def fit_at(corner, temp=None, runs=RUNS):
     output = run.stdout + run.stderr
     if run.returncode != 0:
         raise BenchError(f"signoff sim exited with {run.returncode}:\n{output.strip()}")
-    return model.check_parameters(read_summary(output)), output
+    try:
+        values = runlog.figures(runlog.bench_folder(ROOT / out, "model_fit"))
+    except runlog.RunLogError as error:
+        raise BenchError(str(error)) from None
+    return model.check_parameters(values), output
 
 
 def write_parameters(path, corner, temp, params):

@@ -4,13 +4,17 @@
 
 import argparse
 import re
+import shutil
 import subprocess
 import sys
 import tomllib
 from pathlib import Path
 
+from . import runlog
+
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = "signoff/moorgainstage.toml"
+RUNS   = Path("build") / "sim"
 LIMITS = ROOT / "signoff" / "moorgainstage.limits.toml"
 TEMP_RANGE = (-40.0, 125.0)
 
@@ -34,27 +38,17 @@ def pick_corner(process, temp):
     return min(matching, key=lambda c: (abs(c["temp"] - temp), c["name"]))
 
 
-def read_figures(output):
-    """Netlist kind and figures of the ramp from the output of signoff sim."""
+def read_kind(output):
+    """Whether signoff sim ran the schematic or the extracted netlist."""
     if re.search(r"\bSchematic of\b", output):
-        kind = "schematic"
-    elif re.search(r"\b[Ee]xtracted\b", output):
-        kind = "extracted"
-    else:
-        raise ValueError("the run does not say whether it used the schematic or the extracted netlist")
-    figures = []
-    for line in output.splitlines():
-        match = re.match(r"^ramp [^:]+: (.*)$", line)
-        if match:
-            figures += [item.strip() for item in match.group(1).split(",")]
-    if not figures:
-        raise ValueError("the ramp gave no figures")
-    values = {}
-    for figure in figures:
-        match = re.fullmatch(r"(\w+)=(\S+)", figure)
-        if not match:
-            raise ValueError(f"unreadable figure '{figure}'")
-        values[match.group(1)] = match.group(2)
+        return "schematic"
+    if re.search(r"\b[Ee]xtracted\b", output):
+        return "extracted"
+    raise ValueError("the run does not say whether it used the schematic or the extracted netlist")
+
+
+def check_figures(values):
+    """The reported ramp figures, each a number."""
     missing = [name for name, _, _ in REPORTED if name not in values]
     if missing:
         raise ValueError(f"the ramp did not print {', '.join(missing)}")
@@ -63,7 +57,7 @@ def read_figures(output):
             float(values[name])
         except ValueError:
             raise ValueError(f"unreadable figure '{name}={values[name]}'") from None
-    return kind, values
+    return values
 
 
 def netlists(config=ROOT / CONFIG):
@@ -97,19 +91,22 @@ def main(argv=None):
 
     print(f"corner {corner['name']}: process {corner['process']}, vdd {corner['vdd']} V, "
           f"temperature {temp:g} C")
+    out = ROOT / RUNS
+    shutil.rmtree(out, ignore_errors=True)
     command = ["signoff", "sim", CONFIG, "ramp", "--corner", corner["name"],
-               "--at", f"temp={temp:g}"]
+               "--at", f"temp={temp:g}", "--out", str(out.relative_to(ROOT))]
     run = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     output = run.stdout + run.stderr
-    try:
-        kind, figures = read_figures(output)
-    except ValueError as error:
-        sys.stdout.write(output)
-        print(f"sim: {error}", file=sys.stderr)
-        return 1
     if run.returncode != 0:
         sys.stdout.write(output)
         print(f"sim: signoff sim exited with {run.returncode}", file=sys.stderr)
+        return 1
+    try:
+        kind = read_kind(output)
+        figures = check_figures(runlog.figures(runlog.bench_folder(out, "ramp")))
+    except (ValueError, runlog.RunLogError) as error:
+        sys.stdout.write(output)
+        print(f"sim: {error}", file=sys.stderr)
         return 1
     drawn, schematic = netlists()
     print(f"extracted: {', '.join(drawn) or 'none'}; schematic: {', '.join(schematic) or 'none'}")

@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from moorgainstage import model, modelfit, modelrun
+from moorgainstage import model, modelfit, modelrun, runlog
 from moorgainstage.measure import sine_figures, sine_fit
 from moorgainstage.modelfit import BenchError
 
@@ -199,19 +199,17 @@ def test_unusable_parameters_fail():
         model.check_parameters(dict(params, ota_gain_db="fast"))
 
 
-def test_summary_of_signoff_sim():
-    output = (CASES / "model_fit_summary.txt").read_text()
-    tracking = ", ".join(f"{name}={value}" for name, value in
-                         [("plate_extra_ff", 95.0), ("gon0_ms", 5.0)]
-                         + [(name, 0.0) for name in model.GON_NAMES[1:]])
-    output = output.replace("noise_uvrms=130.61", f"noise_uvrms=130.61, {tracking}")
-    values = modelfit.read_summary(output)
+def test_parameters_from_the_fit_log(tmp_path):
+    summary = (CASES / "model_fit_summary.txt").read_text().splitlines()[0]
+    pairs = [item.strip().split("=") for item in summary.split(": ", 1)[1].split(",")]
+    pairs += [("plate_extra_ff", "95.0"), ("gon0_ms", "5.0")]
+    pairs += [(name, "0.0") for name in model.GON_NAMES[1:]]
+    folder = tmp_path / "spec" / "model_fit" / "tt"
+    folder.mkdir(parents=True)
+    (folder / "command.log").write_text("".join(f"{name} = {value}\n" for name, value in pairs))
+    values = runlog.figures(runlog.bench_folder(tmp_path, "model_fit"))
     assert float(values["c1_ff"]) == pytest.approx(1002.6)
     assert model.check_parameters(values)["phase_margin_deg"] == pytest.approx(68.027)
-    with pytest.raises(BenchError, match="no figures"):
-        modelfit.read_summary("Not a sign-off.\n")
-    with pytest.raises(BenchError, match="unreadable"):
-        modelfit.read_summary("model_fit tt: c1_ff=1002.6, c2_ff 1002.6\n")
 
 
 def test_deck_drops_the_cells_and_resolves_includes(tmp_path):

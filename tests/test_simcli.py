@@ -6,9 +6,10 @@ from pathlib import Path
 
 import pytest
 
-from moorgainstage import simcli
+from moorgainstage import runlog, simcli
 
 CASE = Path(__file__).parent / "cases" / "sim_ramp_ss_hot.txt"
+RUN  = Path(__file__).parent / "cases" / "sim_ramp"
 
 
 @pytest.mark.parametrize("process, temp, corner", [
@@ -25,17 +26,24 @@ def test_unknown_process_fails():
 
 
 def test_figures_of_a_recorded_run():
-    kind, figures = simcli.read_figures(CASE.read_text())
-    assert kind == "schematic"
-    assert figures["error_mv"] == "0.5056"
-    assert figures["lead_ns"] == "1.14"
-    assert figures["hold_ns"] == "3.06"
+    assert simcli.read_kind(CASE.read_text()) == "schematic"
+    figures = simcli.check_figures(runlog.figures(runlog.bench_folder(RUN, "ramp")))
+    assert figures["error_mv"] == "0.2284"
+    assert figures["lead_ns"] == "1.158"
+    assert figures["hold_ns"] == "2.481"
 
 
 def test_a_missing_reported_figure_fails():
-    text = CASE.read_text().replace("power_mw=0.68768, ", "")
+    figures = runlog.figures(runlog.bench_folder(RUN, "ramp"))
+    del figures["power_mw"]
     with pytest.raises(ValueError, match="power_mw"):
-        simcli.read_figures(text)
+        simcli.check_figures(figures)
+
+
+def test_an_unreadable_figure_fails():
+    figures = runlog.figures(runlog.bench_folder(RUN, "ramp"))
+    with pytest.raises(ValueError, match="unreadable"):
+        simcli.check_figures(dict(figures, gain="nan?"))
 
 
 def test_drawn_and_schematic_blocks_of_a_configuration(tmp_path):
@@ -48,19 +56,13 @@ def test_drawn_and_schematic_blocks_of_a_configuration(tmp_path):
 
 def test_extracted_run_is_marked_so():
     text = CASE.read_text().replace("Schematic of", "Extracted layout of")
-    kind, _ = simcli.read_figures(text)
-    assert kind == "extracted"
+    assert simcli.read_kind(text) == "extracted"
 
 
-@pytest.mark.parametrize("text", [
-    "",
-    "Not a sign-off. Schematic of ota; runs in build",
-    "ramp tt: error_mv=0.3\n",
-    "ramp tt: error_mv 0.3\nNot a sign-off. Schematic of ota",
-])
-def test_missing_or_garbled_output_fails(text):
+@pytest.mark.parametrize("text", ["", "ramp tt: error_mv=0.3\n"])
+def test_a_run_of_unknown_netlist_fails(text):
     with pytest.raises(ValueError):
-        simcli.read_figures(text)
+        simcli.read_kind(text)
 
 
 @pytest.mark.parametrize("temp", ["130", "-41", "hot"])
