@@ -137,6 +137,7 @@ def subcircuit_name(text):
 
 
 def group_key(model, drain, gate, source, bulk, length):
+    drain, gate, source, bulk = (net.lower() for net in (drain, gate, source, bulk))
     return (model, frozenset((drain, source)), gate, bulk, round(length / 1e-9, 3))
 
 
@@ -146,21 +147,46 @@ def describe(key):
     return f"{model} l={length / 1000:g}u gate {gate} bulk {bulk} between {ends[0]} and {ends[1]}"
 
 
-def instance_counts(text, name, defaults):
-    """Number of schematic MOS instances in each group of parallel devices."""
+def subcircuit_ports(text):
+    """Port names of every subcircuit of the schematic."""
+    ports = {}
+    for line in joined_lines(text):
+        words = PARAMETER.sub("", line).split()
+        if len(words) > 1 and words[0].lower() == ".subckt":
+            ports[words[1]] = words[2:]
+    return ports
+
+
+def instance_counts(text, name, defaults, nets=None, prefix="", counts=None):
+    """Number of schematic MOS instances in each group of parallel devices.
+
+    Instances of the project's own subcircuits are flattened as the extraction
+    names them, an inner net n of instance x1 becoming x1_n."""
     lines, cell_parameters = cell_lines(text, name)
-    subcircuits = {line.split()[1] for line in joined_lines(text)
-                   if line.lower().startswith(".subckt") and len(line.split()) > 1}
-    counts = {}
+    ports = subcircuit_ports(text)
+    counts = {} if counts is None else counts
+
+    def net(local):
+        if nets is not None and local in nets:
+            return nets[local]
+        return f"{prefix}{local}"
+
     for line in lines:
         line = line.split("$")[0]
         positional = PARAMETER.sub("", line).split()
         if len(positional) < 2 or not positional[0].upper().startswith("X"):
             continue
-        name, terminals, model = positional[0], positional[1:-1], positional[-1]
-        if model in subcircuits:
-            raise ValueError(f"schematic instance {name} is a subcircuit of the project, "
-                             f"and the merge needs a flat subcircuit of kit devices")
+        instance, terminals, model = positional[0], positional[1:-1], positional[-1]
+        if model in ports:
+            if PARAMETER.search(line):
+                raise ValueError(f"schematic instance {instance} passes parameters to "
+                                 f"subcircuit {model}, which the merge cannot flatten")
+            if len(terminals) != len(ports[model]):
+                raise ValueError(f"schematic instance {instance} has {len(terminals)} nets "
+                                 f"for the {len(ports[model])} ports of {model}")
+            inner = dict(zip(ports[model], (net(t) for t in terminals)))
+            instance_counts(text, model, defaults, inner, f"{prefix}{instance}_", counts)
+            continue
         if model not in MOS_MODELS:
             continue
         if len(terminals) != 4:
@@ -168,9 +194,10 @@ def instance_counts(text, name, defaults):
         parameters = dict(defaults[model])
         parameters.update({key.lower(): value for key, value in PARAMETER.findall(line)})
         if evaluate(parameters["m"], cell_parameters) != 1:
-            raise ValueError(f"schematic instance {name} has m={parameters['m']}, "
+            raise ValueError(f"schematic instance {instance} has m={parameters['m']}, "
                              f"whose copies would share one mismatch draw")
-        key = group_key(model, *terminals, evaluate(parameters["l"], cell_parameters))
+        key = group_key(model, *(net(t) for t in terminals),
+                        evaluate(parameters["l"], cell_parameters))
         counts[key] = counts.get(key, 0) + 1
     return counts
 

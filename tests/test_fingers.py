@@ -133,14 +133,40 @@ def test_uneven_split_fails():
         fingers.merge(PARALLEL.read_text(), schematic)
 
 
-def test_multiplier_and_hierarchy_fail():
+def test_multiplier_fails():
     multiplied = PARALLEL_SCHEMATIC.read_text().replace("ng=2\nXMB", "ng=2 m=2\nXMB")
     with pytest.raises(ValueError, match="m=2"):
         fingers.merge(PARALLEL.read_text(), multiplied)
+
+
+def test_instances_of_a_subcircuit_are_flattened():
+    schematic = (".subckt pair in out gate vss\n"
+                 "XMA in gate mid vss sg13_lv_nmos w=2u l=0.13u ng=2\n"
+                 "XMB mid gate out vss sg13_lv_nmos w=1u l=0.13u\n"
+                 ".ends pair\n"
+                 ".subckt top a b c g vss\n"
+                 "XP1 a b g vss pair\n"
+                 "XP2 b c g vss pair\n"
+                 ".ends top\n")
+    extracted = (".subckt top a b c g vss\n"
+                 + "".join(f"X{index} {drain} g {source} vss sg13_lv_nmos w=1e-06 l=1.3e-07 "
+                           f"ad=1e-13 as=1e-13 pd=1e-06 ps=1e-06\n"
+                           for index, (drain, source) in enumerate(
+                               [("a", "XP1_mid"), ("XP1_mid", "a"), ("xp1_mid", "b"),
+                                ("b", "xp2_mid"), ("b", "xp2_mid"), ("xp2_mid", "c")]))
+                 + ".ends top\n")
+    merged = devices(fingers.merge(extracted, schematic))
+    assert len(merged) == 4
+    widths = sorted(fingers.number(parameters["w"]) for _, _, parameters in merged.values())
+    assert widths == pytest.approx([1e-6, 1e-6, 2e-6, 2e-6])
+
+
+def test_a_subcircuit_with_parameters_or_wrong_nets_fails():
     nested = PARALLEL_SCHEMATIC.read_text() + ".subckt leaf a b\n.ends leaf\n"
-    nested = nested.replace(".ends units", "XL out bias leaf\n.ends units")
-    with pytest.raises(ValueError, match="flat subcircuit"):
-        fingers.merge(PARALLEL.read_text(), nested)
+    with pytest.raises(ValueError, match="passes parameters"):
+        fingers.merge(PARALLEL.read_text(), nested.replace(".ends units", "XL out bias leaf w=1\n.ends units"))
+    with pytest.raises(ValueError, match="1 nets for the 2 ports"):
+        fingers.merge(PARALLEL.read_text(), nested.replace(".ends units", "XL out leaf\n.ends units"))
 
 
 def test_expressions_of_subcircuit_parameters():
