@@ -331,10 +331,48 @@ cmfb        2.45 um, margin 17.55 um      0.16 um (Metal5)
 caparray    no N+ area                    0.80 um (Metal5, 10 um lines)
 =========== ============================= ===================================
 
-The three blocks are shown below, rendered by KLayout from the built GDS.
+The top-plate cell (12.0 x 13.9 um, 166.8 um2) is placed at the OTA's input
+edge. Its top plates enter on the array edge and the first-stage outputs o1p
+and o1n leave on the OTA edge. The two top-plate switches are mirrored about
+the cell's centre line, and each top plate leaves its switch on the middle
+strip between the two vcmi strips. p1a runs on Metal2 between two vss lines,
+the upper one on the substrate tap, so a vss line lies between the top plates
+and the clock track. The farthest N+ lies 3.65 um from a tie (margin
+16.35 um), and the smallest margin beside a wide line is 5.5 um (Metal1).
+
+The extracted wiring coupling of each top plate to every net other than vss
+and vcmi is listed in the following table (``signoff extract`` with wire
+resistance, summed over the segments of each net, commit 77c7336). The budget
+is 0.3 fF for each net. The gate overlap inside the device model is not
+included.
+
+=================== ========= =========
+Net                 topp      topn
+=================== ========= =========
+p1a                 0.081 fF  0.081 fF
+topn, topp          0.013 fF  0.013 fF
+o1p, o1n, p1, p1b   none      none
+=================== ========= =========
+
+The cell's row is the on-resistance of the weaker switch at vcmi, at most
+1000 Ohm. The wiring adds about 22 Ohm at every corner, as the following
+table shows (the block's sign-off run of commit 77c7336).
+
+======== ========== ==========
+Corner   Schematic  Extracted
+======== ========== ==========
+tt       323.2 Ohm  345.1 Ohm
+ss_cold  575.0 Ohm  596.8 Ohm
+ss_hot   541.7 Ohm  563.6 Ohm
+ff_hot   272.4 Ohm  294.3 Ohm
+======== ========== ==========
+
+The four blocks are shown below, rendered by KLayout from the built GDS.
 
 .. image:: plots/layout_ota.png
 
 .. image:: plots/layout_cmfb.png
 
 .. image:: plots/layout_caparray.png
+
+.. image:: plots/layout_topplate.png

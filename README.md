@@ -179,8 +179,8 @@ off. SIGNOFF OPEN means that every failed item is listed in `signoff/pending`.
 The configuration `signoff/moorgainstage.toml` holds the whole macro and
 includes `signoff/moorgainstage.limits.toml`, a locked copy of the
 specification's limits that is never edited. `signoff/ota.toml`,
-`signoff/cmfb.toml` and `signoff/caparray.toml` hold the drawn blocks, each
-with its own locked limits. `signoff/clkgen.toml`, `switches.toml`,
+`signoff/cmfb.toml`, `signoff/caparray.toml` and `signoff/topplate.toml` hold
+the drawn blocks, each with its own locked limits. `signoff/clkgen.toml`, `switches.toml`,
 `bias.toml`, `refgen.toml`, `trimdac.toml` and `macro.toml` hold the blocks
 and the top level that are not drawn yet, each with its locked limits and its
 row in the pending list until its layout exists.
