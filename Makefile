@@ -10,12 +10,13 @@ PYTHON_EXE ?= python3
 MAGIC   := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 DRAWN   := ota cmfb caparray topplate
 GDS     := $(DRAWN:%=build/layout/%.gds)
-MERGED  := build/merged/ota.spice
+MERGE   := ota topplate
+MERGED  := $(MERGE:%=build/merged/%.spice)
 CORNER  ?= tt
 TEMP    ?= 27
 DIE     ?= mc01
 CONFIGS := $(wildcard signoff/*.toml)
-RUNS    := $(filter-out %.limits.toml,$(CONFIGS))
+RUNS    := $(filter-out %.limits.toml signoff/extract.toml,$(CONFIGS))
 MACRO   := signoff/moorgainstage.toml
 BLOCKS  := $(filter-out $(MACRO),$(RUNS))
 
@@ -79,7 +80,7 @@ build/layout/%.gds: layout/%.tcl
 # schematic instance merged back into one device, which simulates at about the
 # schematic's speed. The schematic gives the instance count of every group.
 build/merged/%.spice: build/layout/%.gds spice/%.spice moorgainstage/fingers.py
-	signoff extract signoff/$*.toml $*
+	signoff extract signoff/extract.toml $*
 	$(PYTHON) -m moorgainstage.fingers build/extracted/$*.spice spice/$*.spice $@
 
 layout: $(GDS) $(MERGED)
