@@ -51,11 +51,13 @@ Cctl2 ctl2 0 1p
 * ---------------------------------------------------------------------------
 * Estimated wire load
 * ---------------------------------------------------------------------------
+
+* the top level's estimates of the wires between blocks
 Cwp1a p1a 0 30f
-Cwp1  p1  0 30f
-Cwp1b p1b 0 30f
-Cwp2  p2  0 30f
-Cwp2b p2b 0 30f
+Cwp1  p1  0 60f
+Cwp1b p1b 0 60f
+Cwp2  p2  0 50f
+Cwp2b p2b 0 50f
 
 * ---------------------------------------------------------------------------
 * Analysis
