@@ -10,6 +10,7 @@ cd build/layout/clkgen
 # Stale cells would be loaded and drawn over, so every run starts empty.
 foreach stale [glob -nocomplain *.mag] {file delete $stale}
 
+# coordinates on the 5 nm grid
 proc at {value} {
     format %.3fum [expr {round($value * 200) / 200.0}]
 }
@@ -86,42 +87,42 @@ box 0 0 0 0
 # Columns from west to east, each an NMOS over its PMOS, as {cell gate even
 # odd}. The output stages sit along the south edge, the logic behind them.
 set drivers {
-    a1  {n1   e1  vss a1b}  {p25  e1  vdd a1b}
-    a2  {n3   a1b vss p1a}  {p6   a1b vdd p1a}
-    c1  {n1   lb  vss c1}   {p25  lb  vdd c1}
-    c2  {n3   c1  vss c2}   {p75  c1  vdd c2}
-    c3  {nout c2  vss p1}   {pout c2  vdd p1}
-    b1  {n3   lb  vss b1}   {p75  lb  vdd b1}
-    b2  {nout b1  vss p1b}  {pout b1  vdd p1b}
+    h2  {nout h1  vss p2b}  {pout h1  vdd p2b}
+    h1  {n3   g1  vss h1}   {p75  g1  vdd h1}
     g1  {n1   f2  vss g1}   {p25  f2  vdd g1}
     k1  {n1   g1  vss k1}   {p25  g1  vdd k1}
     k2  {n3   k1  vss k2}   {p75  k1  vdd k2}
     k3  {nout k2  vss p2}   {pout k2  vdd p2}
-    h1  {n3   g1  vss h1}   {p75  g1  vdd h1}
-    h2  {nout h1  vss p2b}  {pout h1  vdd p2b}
+    b2  {nout b1  vss p1b}  {pout b1  vdd p1b}
+    b1  {n3   lb  vss b1}   {p75  lb  vdd b1}
+    c1  {n1   lb  vss c1}   {p25  lb  vdd c1}
+    c2  {n3   c1  vss c2}   {p75  c1  vdd c2}
+    c3  {nout c2  vss p1}   {pout c2  vdd p1}
+    a1  {n1   e1  vss a1b}  {p25  e1  vdd a1b}
+    a2  {n3   a1b vss p1a}  {p6   a1b vdd p1a}
 }
 
 set logic {
     q2  {n05   q1r vss ckr}  {p12   q1r vdd ckr}
+    q3b {n1    ckr q3s ckn}  {p12   ckr vdd ckn}
+    q3a {n1    ck  vss q3s}  {p12   ck  vdd ckn}
+    q4  {n1    ckn vss ckd}  {p25   ckn vdd ckd}
     in1 {n1    clk vss ckb}  {p25   clk vdd ckb}
     in2 {n1    ckb vss ck}   {p25   ckb vdd ck}
-    q3a {n1    ck  vss q3s}  {p12   ck  vdd ckn}
-    q3b {n1    ckr q3s ckn}  {p12   ckr vdd ckn}
-    q4  {n1    ckn vss ckd}  {p25   ckn vdd ckd}
+    f1  {n05   p1  vss f1a}  {p12   p1  vdd f1a}
     r2a {n1    ckd vss f2}   {p4    ckd vdd r2s}
     r2b {n1    x1  vss f2}   {p4    x1  r2s f2}
-    f1  {n05   p1  vss f1a}  {p12   p1  vdd f1a}
     f2  {n05   f1r vss x1}   {p12   f1r vdd x1}
     f3  {n05   p2  vss f2a}  {p12   p2  vdd f2a}
-    f4  {n05   f2r vss x2}   {p12   f2r vdd x2}
+    l1b {n1    ed  vss lb}   {p4    ed  l1s lb}
+    l1a {n1    e1  vss lb}   {p4    e1  vdd l1s}
+    d4  {nlong d3  vss ed}   {plong d3  vdd ed}
+    d3  {nlong d2  vss d3}   {plong d2  vdd d3}
+    d2  {nlong d1  vss d2}   {plong d1  vdd d2}
+    d1  {nlong e1  vss d1}   {plong e1  vdd d1}
     r1a {n1    ckb vss e1}   {p4    ckb vdd r1s}
     r1b {n1    x2  vss e1}   {p4    x2  r1s e1}
-    d1  {nlong e1  vss d1}   {plong e1  vdd d1}
-    d2  {nlong d1  vss d2}   {plong d1  vdd d2}
-    d3  {nlong d2  vss d3}   {plong d2  vdd d3}
-    d4  {nlong d3  vss ed}   {plong d3  vdd ed}
-    l1a {n1    e1  vss lb}   {p4    e1  vdd l1s}
-    l1b {n1    ed  vss lb}   {p4    ed  l1s lb}
+    f4  {n05   f2r vss x2}   {p12   f2r vdd x2}
     q1  {n05   ck  vss q1a}  {p12   ck  vdd q1a}
 }
 
@@ -170,7 +171,7 @@ lassign [columns $drivers] dn dp
 lassign [columns $logic]   ln lp
 set rows [list dn $dn vss dp $dp vdd lp $lp vdd ln $ln vss]
 
-# Source and drain strips of a chunk as {net x}, and its gate as {net x}.
+# source and drain strips of a chunk as {net x}, from the west
 proc strips {chunk} {
     global size
     lassign $chunk cell gate even odd cx
@@ -202,7 +203,7 @@ set heads [list \
     q1r [expr {$xrq1 - $head(rhold)}] q1a [expr {$xrq1 + $head(rhold)}]]
 
 # =============================================================================
-# Trunks
+# Trunk places
 # =============================================================================
 
 # Lines of one net in different rows are joined by a Metal4 trunk over the
@@ -233,8 +234,8 @@ foreach key [array names terminals] {
     lappend keys($net) $key
 }
 
-# trunks moved off the trunks that they would cross
-set moved {ckd 1.2 d2 1.2 e1 1.2 f2a 1.2 q1a -1.4 f2 1.2 lb -4.4 q1r 0.295}
+# trunks moved clear of a neighbouring trunk or riser
+set moved {q1r 0.295 f2a 0.745 q1a 0.395 f2 -1.6 lb -0.8}
 
 foreach net [array names keys] {
     if {[llength $keys($net)] < 2} continue
@@ -278,31 +279,29 @@ set rails [list vss [list [expr {$xw - 1.5}] [expr {$xe + 1.5}]] \
 # =============================================================================
 
 # Lines are packed onto tracks from the west, one net to a track segment.
-# Supply and output lines are wider and keep a track each.
+# Supply and output lines are wider and go on tracks of their own width.
 proc tracks {keys base} {
     global line space
-    set plain {}
-    set y $base
-    set result {}
+    set segments {}
     foreach key $keys {
-        set net [lindex [split $key ,] 2]
-        set w [width $net]
-        if {$w > $line} {
-            dict set result $key [expr {$y + $w / 2.0}]
-            set y [expr {$y + $w + $space}]
-        } else {
-            lappend plain [concat $key [extent $key]]
+        set w [width [lindex [split $key ,] 2]]
+        lappend segments [concat $key $w [extent $key]]
+    }
+    set result {}
+    set y $base
+    foreach w [lsort -real -decreasing -unique [lmap s $segments {lindex $s 1}]] {
+        set ends {}
+        foreach segment [lsort -real -index 2 $segments] {
+            lassign $segment key sw left right
+            if {$sw != $w} continue
+            set t 0
+            while {$t < [llength $ends] && [lindex $ends $t] + $space + 0.1 > $left} {incr t}
+            if {$t == [llength $ends]} {lappend ends $right} else {lset ends $t $right}
+            dict set result $key [expr {$y + $t * ($w + $space) + $w / 2.0}]
         }
+        set y [expr {$y + [llength $ends] * ($w + $space)}]
     }
-    set ends {}
-    foreach segment [lsort -real -index 1 $plain] {
-        lassign $segment key left right
-        set t 0
-        while {$t < [llength $ends] && [lindex $ends $t] + $space + 0.1 > $left} {incr t}
-        if {$t == [llength $ends]} {lappend ends $right} else {lset ends $t $right}
-        dict set result $key [expr {$y + $t * ($line + $space) + $line / 2.0}]
-    }
-    return [list $result [expr {$y + [llength $ends] * ($line + $space)}]]
+    return [list $result $y]
 }
 
 set verticals {}
@@ -407,13 +406,10 @@ proc row {rowname y0 bulk chunks} {
 # Rows of one well type share 0.6 um, a change of well takes 1.5 um.
 set y 0
 set y [expr {[row dn $y vss $dn] + 1.5}]
-puts "ROW dn $y" 
 set y [expr {[row dp $y vdd $dp] + 0.6}]
 set ydriver $y
 set y [expr {[row lp $y vdd $lp] + 1.5}]
-puts "ROW lp $y" 
 set y [expr {[row ln $y vss $ln] + 1.0}]
-puts "ROW ln $y" 
 
 # =============================================================================
 # Delay resistors and capacitors

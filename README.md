@@ -157,7 +157,7 @@ The main commands are listed in the following table.
 |---------|--------|
 | `make sim CORNER=ss TEMP=125` | 16-point ramp through the whole macro, figures marked schematic or extracted |
 | `make trim DIE=mc07` | production trim of the mismatch instance of seed 7, code and residual in `build/trim/mc07.txt` |
-| `make layout` | draws the OTA, CMFB and capacitor array in Magic, then DRC, LVS and extraction of each |
+| `make layout` | draws the OTA, CMFB, capacitor array and clock generator in Magic, then DRC, LVS and extraction of each |
 | `make model CORNER=ss TEMP=125` | fits the error-and-noise model from that corner's block benches |
 | `make logic` | trim controller testbench and reset test in Icarus |
 | `make flow` | trim controller through the OpenROAD flow at the slow and fast corners |
@@ -179,8 +179,8 @@ off. SIGNOFF OPEN means that every failed item is listed in `signoff/pending`.
 The configuration `signoff/moorgainstage.toml` holds the whole macro and
 includes `signoff/moorgainstage.limits.toml`, a locked copy of the
 specification's limits that is never edited. `signoff/ota.toml`,
-`signoff/cmfb.toml` and `signoff/caparray.toml` hold the drawn blocks, each
-with its own locked limits. `signoff/clkgen.toml`, `switches.toml`,
+`signoff/cmfb.toml`, `signoff/caparray.toml` and `signoff/clkgen.toml` hold
+the drawn blocks, each with its own locked limits. `switches.toml`,
 `bias.toml`, `refgen.toml`, `trimdac.toml` and `macro.toml` hold the blocks
 and the top level that are not drawn yet, each with its locked limits and its
 row in the pending list until its layout exists.
