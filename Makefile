@@ -8,9 +8,9 @@ SHELL       := /bin/bash
 PYTHON  ?= python3
 PYTHON_EXE ?= python3
 MAGIC   := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-DRAWN   := ota cmfb caparray topplate
+DRAWN   := ota cmfb caparray clkgen topplate
 GDS     := $(DRAWN:%=build/layout/%.gds)
-MERGE   := ota topplate
+MERGE   := ota clkgen topplate
 MERGED  := $(MERGE:%=build/merged/%.spice)
 CORNER  ?= tt
 TEMP    ?= 27
