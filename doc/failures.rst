@@ -505,6 +505,20 @@ that a longer step can miss: at 30 the largest boost over vdd at tt read
 27.6 mV against 33.4 mV. The sine bench runs at 15 (note 2.15 and the
 bench's own comment).
 
+2.18 A user command that CI never ran
+-------------------------------------
+
+``make model CORNER=tt`` on the landed commit a359c81 stopped with "unreadable
+figure 'even_per_v=-4.5839e-14 and 8 more'". The fit read its parameters
+from the one summary line that ``signoff sim`` prints for a bench, and that
+line names only the first figures once a bench prints many. The tracking
+stage had added the figures that tipped it over, and CI ran the fit only as
+a command bench inside the sign-off, never as the command a user types.
+``make model`` and ``make sim`` now read every figure from the bench's own logs
+in the run folder (run.log, post.log or command.log), and CI runs ``make sim``,
+``make trim``, ``make model``, ``make logic`` and ``make flow`` once each beside the
+sign-off, failing if any of them fails.
+
 3 Layout
 ========
 
@@ -530,4 +544,4 @@ the lower 40 % of each source and drain strip.
 
 Magic writes rppd bodies without the EXTBlock layer, and the kit's DRC deck
 then refuses them. A short fix script (layout/extblock.py) adds the layer to
-the written GDS of the OTA, the one drawn block with resistors.
+every written GDS. The OTA and clkgen have such resistors.
