@@ -8,7 +8,7 @@ SHELL       := /bin/bash
 PYTHON  ?= python3
 PYTHON_EXE ?= python3
 MAGIC   := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-DRAWN   := ota cmfb caparray
+DRAWN   := ota cmfb caparray switches
 GDS     := $(DRAWN:%=build/layout/%.gds)
 MERGED  := build/merged/ota.spice
 CORNER  ?= tt

@@ -470,7 +470,6 @@ set x_p1  [expr {$x_right + 26.0}]
 set x_p1b [expr {$x_right + 27.2}]
 set x_p2  [expr {$x_right + 28.4}]
 set x_p2b [expr {$x_right + 29.6}]
-set x_edge [expr {$x_right + 30.0}]
 
 proc gate_exit {gates top} {
     global lines
@@ -530,8 +529,8 @@ foreach sign {1 -1} {
     rect via4 [expr {$a + 0.1}] [expr {$sign * 3.2}] [expr {$b - 0.1}] [expr {$sign * 6.0}]
 }
 
-# Each delay is an inverter with one slow side into a capacitor, so the
-# capacitors sit under the reset on the n side and reach the rows on Metal4.
+# The delay capacitors sit under the reset on the n side, where no line
+# runs, and reach the rows on Metal4 trunks beyond the reset's right end.
 set order {pairx pairup release latex late pumpx pumpup}
 set gates {p1 p1b pairx pairup latex pumpx}
 frame 0 1
