@@ -41,7 +41,7 @@ Vdiff  vdiff  0  pwl(0 -0.25
 * Run times); not 60, which moved input_release at tt by 0.09 ns
 .options method=gear reltol=3e-4 trtol=30 klu
 .save v(voutp) v(voutn) v(vinp) v(vinn) v(clk) v(xdut.p1a) v(xdut.p2)
-+ v(xdut.xsw.xinp1.gate) v(xdut.xsw.xinn1.gate) v(xdut.vcmi) v(vdd) i(vdd)
++ v(xdut.xsw.xinp1_gate) v(xdut.xsw.xinn1_gate) v(xdut.vcmi) v(vdd) i(vdd)
 
 * Time points every 25 ps for 4 ns after the edges that end the first and the
 * last sample, so the output hold reads to better than 0.1 ns.
@@ -119,8 +119,8 @@ meas tran vcmi find v(xdut.vcmi) at=$&tfall
 meas tran topoff when v(xdut.p1a)=$&vcmi fall=1 td=$&tfall
 let vtenth = vdd/10
 meas tran p2start when v(xdut.p2)=$&vtenth rise=1 td=$&tfall
-let boostp = v(xdut.xsw.xinp1.gate) - v(vinp)
-let boostn = v(xdut.xsw.xinn1.gate) - v(vinn)
+let boostp = v(xdut.xsw.xinp1_gate) - v(vinp)
+let boostn = v(xdut.xsw.xinn1_gate) - v(vinn)
 meas tran heldp find boostp at=$&tprev
 meas tran heldn find boostn at=$&tprev
 let kneep = 0.9*heldp

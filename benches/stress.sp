@@ -17,10 +17,10 @@ Vclk   clks   0      pulse({vdd} 0 {period/2} 100p 100p {period/2-100p} {period}
 Vdiff  vdiff  0      0.25
 
 * every boost and pump capacitor starts discharged
-.ic v(xdut.xsw.xinp1.high)=0 v(xdut.xsw.xinp1.low)=0 v(xdut.xsw.xinp1.pump)=0 v(xdut.xsw.xinp1.pair)=0
-.ic v(xdut.xsw.xinp2.high)=0 v(xdut.xsw.xinp2.low)=0 v(xdut.xsw.xinp2.pump)=0 v(xdut.xsw.xinp2.pair)=0
-.ic v(xdut.xsw.xinn1.high)=0 v(xdut.xsw.xinn1.low)=0 v(xdut.xsw.xinn1.pump)=0 v(xdut.xsw.xinn1.pair)=0
-.ic v(xdut.xsw.xinn2.high)=0 v(xdut.xsw.xinn2.low)=0 v(xdut.xsw.xinn2.pump)=0 v(xdut.xsw.xinn2.pair)=0
+.ic v(xdut.xsw.xinp1_high)=0 v(xdut.xsw.xinp1_low)=0 v(xdut.xsw.xinp1_pump)=0 v(xdut.xsw.xinp1_pair)=0
+.ic v(xdut.xsw.xinp2_high)=0 v(xdut.xsw.xinp2_low)=0 v(xdut.xsw.xinp2_pump)=0 v(xdut.xsw.xinp2_pair)=0
+.ic v(xdut.xsw.xinn1_high)=0 v(xdut.xsw.xinn1_low)=0 v(xdut.xsw.xinn1_pump)=0 v(xdut.xsw.xinn1_pair)=0
+.ic v(xdut.xsw.xinn2_high)=0 v(xdut.xsw.xinn2_low)=0 v(xdut.xsw.xinn2_pump)=0 v(xdut.xsw.xinn2_pair)=0
 
 * KLU in place of the sparse solver, 7 % faster on the macro
 .options method=gear reltol=3e-4 klu
@@ -29,10 +29,10 @@ Vdiff  vdiff  0      0.25
 + v(xdut.xsw.pumpx)
 + v(xdut.p1) v(xdut.p1b) v(xdut.p2) v(xdut.p2b)
 + v(xdut.botp1) v(xdut.botp2) v(xdut.botn1) v(xdut.botn2)
-+ v(xdut.xsw.xinp1.gate) v(xdut.xsw.xinp1.high) v(xdut.xsw.xinp1.low) v(xdut.xsw.xinp1.lift)
-+ v(xdut.xsw.xinp1.knee) v(xdut.xsw.xinp1.pump) v(xdut.xsw.xinp1.pair)
-+ v(xdut.xsw.xinn1.gate) v(xdut.xsw.xinn1.high) v(xdut.xsw.xinn1.low) v(xdut.xsw.xinn1.lift)
-+ v(xdut.xsw.xinn1.knee) v(xdut.xsw.xinn1.pump) v(xdut.xsw.xinn1.pair)
++ v(xdut.xsw.xinp1_gate) v(xdut.xsw.xinp1_high) v(xdut.xsw.xinp1_low) v(xdut.xsw.xinp1_lift)
++ v(xdut.xsw.xinp1_knee) v(xdut.xsw.xinp1_pump) v(xdut.xsw.xinp1_pair)
++ v(xdut.xsw.xinn1_gate) v(xdut.xsw.xinn1_high) v(xdut.xsw.xinn1_low) v(xdut.xsw.xinn1_lift)
++ v(xdut.xsw.xinn1_knee) v(xdut.xsw.xinn1_pump) v(xdut.xsw.xinn1_pair)
 
 .csparam period = {period}
 .csparam cycles = {cycles}
@@ -45,9 +45,9 @@ tran 0.1n $&tstop
 let k = 0
 while k < cycles
   let tboost = k*period + period/2 - 1n
-  meas tran boostp find v(xdut.xsw.xinp1.gate) at=$&tboost
+  meas tran boostp find v(xdut.xsw.xinp1_gate) at=$&tboost
   meas tran inp find v(vinp) at=$&tboost
-  meas tran boostn find v(xdut.xsw.xinn1.gate) at=$&tboost
+  meas tran boostn find v(xdut.xsw.xinn1_gate) at=$&tboost
   meas tran inn find v(vinn) at=$&tboost
   let bp_mv = (boostp - inp)*1000
   let bn_mv = (boostn - inn)*1000
@@ -70,9 +70,9 @@ wrdata stress_waves.txt v(vdd) v(vinp) v(vinn) v(voutp) v(voutn) v(xdut.xsw.late
 + v(xdut.xsw.release) v(xdut.xsw.pairx) v(xdut.xsw.latex)
 + v(xdut.xsw.pumpx) v(xdut.p1) v(xdut.p1b) v(xdut.p2)
 + v(xdut.p2b) v(xdut.botp1) v(xdut.botp2) v(xdut.botn1) v(xdut.botn2)
-+ v(xdut.xsw.xinp1.gate) v(xdut.xsw.xinp1.high) v(xdut.xsw.xinp1.low) v(xdut.xsw.xinp1.lift)
-+ v(xdut.xsw.xinp1.knee) v(xdut.xsw.xinp1.pump) v(xdut.xsw.xinp1.pair)
-+ v(xdut.xsw.xinn1.gate) v(xdut.xsw.xinn1.high) v(xdut.xsw.xinn1.low) v(xdut.xsw.xinn1.lift)
-+ v(xdut.xsw.xinn1.knee) v(xdut.xsw.xinn1.pump) v(xdut.xsw.xinn1.pair)
++ v(xdut.xsw.xinp1_gate) v(xdut.xsw.xinp1_high) v(xdut.xsw.xinp1_low) v(xdut.xsw.xinp1_lift)
++ v(xdut.xsw.xinp1_knee) v(xdut.xsw.xinp1_pump) v(xdut.xsw.xinp1_pair)
++ v(xdut.xsw.xinn1_gate) v(xdut.xsw.xinn1_high) v(xdut.xsw.xinn1_low) v(xdut.xsw.xinn1_lift)
++ v(xdut.xsw.xinn1_knee) v(xdut.xsw.xinn1_pump) v(xdut.xsw.xinn1_pair)
 .endc
 .end

@@ -28,13 +28,13 @@ SHARED = {"release": "release", "late": "late", "pumpup": "pumpup",
           "pairup": "pairup", "vdd": "vdd", "vss": "vss"}
 
 
-def placed(cell, instance, pins, netlist):
+def placed(cell, instance, pins, netlist, separator="."):
     """Devices of cell with every node named as the waveforms name it."""
     found = []
     for device in devices(netlist, cell):
-        nodes = [pins.get(node, f"{instance}.{node}") for node in
+        nodes = [pins.get(node, f"{instance}{separator}{node}") for node in
                  (device.drain, device.gate, device.source, device.bulk)]
-        found.append(Device(f"{instance}.{device.name}", device.kind, *nodes))
+        found.append(Device(f"{instance}{separator}{device.name}", device.kind, *nodes))
     return found
 
 
@@ -45,9 +45,11 @@ try:
     waves["0"] = np.zeros(int(last.sum()))
     netlist = (ROOT / "spice" / "switches.spice").read_text()
     checked = placed("switches", "xdut.xsw", SWITCHES, netlist)
+    # The switches are simulated from their flat extraction, where the inner
+    # net n of a bootstrapped gate x1 is named x1_n.
     for gate, pins in GATES.items():
         inner = {name: SWITCHES.get(net, f"xdut.xsw.{net}") for name, net in {**SHARED, **pins}.items()}
-        checked += placed("bootgate", f"xdut.xsw.{gate}", inner, netlist)
+        checked += placed("bootgate", f"xdut.xsw.{gate}", inner, netlist, "_")
     supply = float(np.max(waves["vdd"]))
     pair, junction, gate_bulk = worst(checked, waves, supply)
 except StressError as error:
