@@ -545,3 +545,12 @@ the lower 40 % of each source and drain strip.
 Magic writes rppd bodies without the EXTBlock layer, and the kit's DRC deck
 then refuses them. A short fix script (layout/extblock.py) adds the layer to
 every written GDS. The OTA and clkgen have such resistors.
+
+3.4 Floating well under a Magic tap
+-----------------------------------
+
+A first cut of the switches painted Magic's ntap type, which makes Magic write
+nBuLay under the whole well. Where that well then floated in the extraction,
+ext2spice looped on an infinite capacitance and the first LVS run hung for 20
+minutes. Taps are drawn from nsd and nsc (psd and psc for the substrate), as in
+the CMFB cell.

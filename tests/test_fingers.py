@@ -177,3 +177,19 @@ def test_expressions_of_subcircuit_parameters():
         fingers.evaluate("{wpair/scale}", parameters)
     with pytest.raises(ValueError, match="unreadable expression"):
         fingers.evaluate("{scale % 2}", parameters)
+
+
+def test_small_inner_couplings_fold_to_vss():
+    text = (".subckt cell a b vss\n"
+            "Cw0 a inner 5e-17\n"
+            "Cw1 inner other 2e-17\n"
+            "Cw2 inner vss 1e-17\n"
+            "Cw3 inner other 3e-16\n"
+            ".ends cell\n")
+    folded = fingers.fold_couplings(text).splitlines()
+    assert "Cw0 a inner 5e-17" in folded
+    assert "Cw3 inner other 3e-16" in folded
+    assert "Cw1_0 inner vss 2e-17" in folded and "Cw1_1 other vss 2e-17" in folded
+    assert "Cw2 inner vss 1e-17" in folded
+    assert not any(line.startswith("Cw1 ") for line in folded)
+    assert folded[-1] == ".ends cell"
