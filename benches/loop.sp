@@ -7,18 +7,16 @@ moorgainstage loop-gain testbench
 * 15 warm-up periods read 0.24 degrees more margin than 30 at ff_hot
 .param warm      = 15
 .param code      = 32
-.param gatescale = 1
 
 * ---------------------------------------------------------------------------
 * Probed top level
 * ---------------------------------------------------------------------------
 
 * This copy must follow spice/moorgainstage.spice. It differs only in the
-* loop probes at the OTA outputs and the CMFB controls, and in gatescale,
-* which widens the three amplify-phase gates.
+* loop probes at the OTA outputs and the CMFB controls.
 
 .subckt moorgainstage_probed vdd vss vinp vinn voutp voutn clk ibias
-+ trim5 trim4 trim3 trim2 trim1 trim0 gatescale=1
++ trim5 trim4 trim3 trim2 trim1 trim0
 
 * clock, references and bias
 XCLK   vdd vss clk p1a p1 p1b p2 p2b                        clkgen
@@ -27,7 +25,7 @@ XBIAS  vdd vss ibias ibt btail bncas bpcas vrep vnom1 vnom2 vcmi foldr bias
 
 * switches on both sides of the array
 XSW    vdd vss vinp vinn botp1 botp2 botn1 botn2 voutp voutn p1 p1b p2 p2b
-+      switches wamp={250u*gatescale}
++      switches
 XTOP   vdd vss topp topn vcmi o1p o1n p1a p1 p1b            topplate
 
 * core
@@ -77,7 +75,7 @@ Icm1   0     ctrl1  dc 0 ac 0
 .include benches/common/sources.spice
 
 XDUT   vdd 0 vinp vinn voutp voutn clk ibias trim5 trim4 trim3 trim2 trim1 trim0
-+      moorgainstage_probed gatescale={gatescale}
++      moorgainstage_probed
 
 * ---------------------------------------------------------------------------
 * Drive
@@ -201,99 +199,87 @@ end
 setplot $tranplot
 
 * ---------------------------------------------------------------------------
-* Amplify-phase loops, as drawn and with gates four times wider
+* Amplify-phase loops
 * ---------------------------------------------------------------------------
 
-foreach width 1 4
-  set diffname = diff
-  set distname = op_distance_mv
-  if $width > 1
-    set diffname = diff_wide
-    set distname = op_distance_wide_mv
-  end
+* reset takes up the guesses and restores the netlist values
+reset
 
-  * reset takes up the guesses and restores the netlist values
-  alterparam gatescale = $width
-  reset
+* Operating point in p2, first through 1 kOhm holds. Gate leakage of
+* some 50 pA would drop tens of millivolts across 1 GOhm, so each source
+* is then raised by the drop that its node's leakage makes there.
+foreach node $held
+  alter rh{$node} = 1k
+  alter vh{$node} dc = end_{$node} - feedback_{$node}
+end
+op
+foreach node $held
+  let drop = (v(h{$node}) - v(xdut.{$node}))*(1e9 - 1e3)/1e3
+  alter rh{$node} = 1G
+  alter vh{$node} dc = end_{$node} - feedback_{$node} + drop
+end
+op
 
-  * Operating point in p2, first through 1 kOhm holds. Gate leakage of
-  * some 50 pA would drop tens of millivolts across 1 GOhm, so each source
-  * is then raised by the drop that its node's leakage makes there.
-  foreach node $held
-    alter rh{$node} = 1k
-    alter vh{$node} dc = end_{$node} - feedback_{$node}
-  end
-  op
-  foreach node $held
-    let drop = (v(h{$node}) - v(xdut.{$node}))*(1e9 - 1e3)/1e3
-    alter rh{$node} = 1G
-    alter vh{$node} dc = end_{$node} - feedback_{$node} + drop
-  end
-  op
+let distance = max(abs(v(voutp) - end_voutp), abs(v(voutn) - end_voutn))
+foreach node $held
+  let distance = max(distance, abs(v(xdut.{$node}) - end_{$node}))
+end
+let distance_mv = distance*1000
+echo "op_distance_mv = $&distance_mv"
+if distance_mv > 10
+  echo "Error: the operating point lies $&distance_mv mV from the transient, more than 10 mV"
+  quit 1
+end
 
-  let distance = max(abs(v(voutp) - end_voutp), abs(v(voutn) - end_voutn))
-  foreach node $held
-    let distance = max(distance, abs(v(xdut.{$node}) - end_{$node}))
-  end
-  let distance_mv = distance*1000
-  echo "$distname = $&distance_mv"
-  if distance_mv > 10
-    echo "Error: the operating point lies $&distance_mv mV from the transient, more than 10 mV"
-    quit 1
-  end
+* Each loop is measured by the two-run method. Run 1 drives the probe
+* voltage source and run 2 the probe current source, both at unit size,
+* and T = -1/(1 - 1/(2*(iv1*vx2 - vx1*iv2) + vx1 + iv2)). The
+* differential loop is driven in opposite signs at the two outputs and
+* its half-circuit quantities are used.
 
-  * Each loop is measured by the two-run method. Run 1 drives the probe
-  * voltage source and run 2 the probe current source, both at unit size,
-  * and T = -1/(1 - 1/(2*(iv1*vx2 - vx1*iv2) + vx1 + iv2)). The
-  * differential loop is driven in opposite signs at the two outputs and
-  * its half-circuit quantities are used.
+* differential loop
+alter @v.xdut.vloopp[acmag] = 1
+alter @v.xdut.vloopn[acmag] = 1
+alter @v.xdut.vloopn[acphase] = 180
+ac $sweep
+let vx = (v(xdut.otap) - v(xdut.otan))/2
+let iv = (i(v.xdut.vloopp) - i(v.xdut.vloopn))/2
+set runone = $curplot
+alter @v.xdut.vloopp[acmag] = 0
+alter @v.xdut.vloopn[acmag] = 0
+alter @i.xdut.iloopp[acmag] = 1
+alter @i.xdut.iloopn[acmag] = 1
+alter @i.xdut.iloopn[acphase] = 180
+ac $sweep
+let vx = (v(xdut.otap) - v(xdut.otan))/2
+let iv = (i(v.xdut.vloopp) - i(v.xdut.vloopn))/2
+let t = -1/(1 - 1/(2*({$runone}.iv*vx - {$runone}.vx*iv) + {$runone}.vx + iv))
+set tplot = $curplot
+setplot const
+let freq = real({$tplot}.frequency)
+let t_diff = {$tplot}.t
+setplot $tplot
+alter @i.xdut.iloopp[acmag] = 0
+alter @i.xdut.iloopn[acmag] = 0
 
-  * differential loop
-  alter @v.xdut.vloopp[acmag] = 1
-  alter @v.xdut.vloopn[acmag] = 1
-  alter @v.xdut.vloopn[acphase] = 180
+* common-mode loops, broken at each CMFB control output
+foreach side 2 1
+  alter @v.xdut.vcm{$side}[acmag] = 1
   ac $sweep
-  let vx = (v(xdut.otap) - v(xdut.otan))/2
-  let iv = (i(v.xdut.vloopp) - i(v.xdut.vloopn))/2
+  let vx = v(xdut.ctrl{$side})
+  let iv = i(v.xdut.vcm{$side})
   set runone = $curplot
-  alter @v.xdut.vloopp[acmag] = 0
-  alter @v.xdut.vloopn[acmag] = 0
-  alter @i.xdut.iloopp[acmag] = 1
-  alter @i.xdut.iloopn[acmag] = 1
-  alter @i.xdut.iloopn[acphase] = 180
+  alter @v.xdut.vcm{$side}[acmag] = 0
+  alter @i.xdut.icm{$side}[acmag] = 1
   ac $sweep
-  let vx = (v(xdut.otap) - v(xdut.otan))/2
-  let iv = (i(v.xdut.vloopp) - i(v.xdut.vloopn))/2
+  let vx = v(xdut.ctrl{$side})
+  let iv = i(v.xdut.vcm{$side})
   let t = -1/(1 - 1/(2*({$runone}.iv*vx - {$runone}.vx*iv) + {$runone}.vx + iv))
   set tplot = $curplot
   setplot const
-  let freq = real({$tplot}.frequency)
-  let t_{$diffname} = {$tplot}.t
+  let t_cm{$side} = {$tplot}.t
   setplot $tplot
-  alter @i.xdut.iloopp[acmag] = 0
-  alter @i.xdut.iloopn[acmag] = 0
-
-  * common-mode loops, broken at each CMFB control output
-  if $width = 1
-    foreach side 2 1
-      alter @v.xdut.vcm{$side}[acmag] = 1
-      ac $sweep
-      let vx = v(xdut.ctrl{$side})
-      let iv = i(v.xdut.vcm{$side})
-      set runone = $curplot
-      alter @v.xdut.vcm{$side}[acmag] = 0
-      alter @i.xdut.icm{$side}[acmag] = 1
-      ac $sweep
-      let vx = v(xdut.ctrl{$side})
-      let iv = i(v.xdut.vcm{$side})
-      let t = -1/(1 - 1/(2*({$runone}.iv*vx - {$runone}.vx*iv) + {$runone}.vx + iv))
-      set tplot = $curplot
-      setplot const
-      let t_cm{$side} = {$tplot}.t
-      setplot $tplot
-      alter @i.xdut.icm{$side}[acmag] = 0
-    end
-  end
+  alter @i.xdut.icm{$side}[acmag] = 0
 end
 
 * ---------------------------------------------------------------------------
@@ -304,7 +290,7 @@ end
 * at a crossing is taken between -360 and 0 degrees. Every falling crossing
 * is taken and the worst margin kept.
 setplot const
-foreach loop diff cm2 cm1 diff_wide
+foreach loop diff cm2 cm1
   let gain = db(t_{$loop})
   let phase = 180/pi*cph(t_{$loop})
   let points = length(freq)

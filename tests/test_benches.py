@@ -55,7 +55,7 @@ def normalised(body, **names):
         if name[0] in "VI":
             continue
         result[name] = ([rename.get(n, n) for n in nodes], cell,
-                        {k: value(v, **names) for k, v in parameters.items() if k != "gatescale"})
+                        {k: value(v, **names) for k, v in parameters.items()})
     return result
 
 
@@ -85,10 +85,7 @@ def defaults(path, name):
 
 def test_loop_bench_copy_follows_the_top_level():
     product = normalised(subcircuit(ROOT / "spice" / "moorgainstage.spice", "moorgainstage"))
-    probed = normalised(subcircuit(ROOT / "benches" / "loop.sp", "moorgainstage_probed"), gatescale=1)
-    switches = defaults(ROOT / "spice" / "switches.spice", "switches")
-    nodes, cell, parameters = product["XSW"]
-    product["XSW"] = (nodes, cell, {**switches, **parameters})
+    probed = normalised(subcircuit(ROOT / "benches" / "loop.sp", "moorgainstage_probed"))
     assert probed == product
 
 

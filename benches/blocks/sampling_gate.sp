@@ -6,7 +6,9 @@ input gate on-resistance and plate capacitance for the model
 .param period = 200n
 .param dv     = 10m
 .param dlevel = 25m
-.param first  = 2
+* the drawn switches reach their boost in the fourth period from discharged
+* capacitors at ss_cold, one period later than the schematic
+.param first  = 4
 
 .include spice/switches.spice
 .include spice/topplate.spice

@@ -10,7 +10,9 @@ sampling network of the input gates, bootstrapped and plain
 .param amp    = 0.25
 .param dv     = 10m
 .param dlevel = 25m
-.param first  = 2
+* the drawn switches reach their boost in the fourth period from discharged
+* capacitors at ss_cold, one period later than the schematic
+.param first  = 4
 .param sine   = 1
 .param tmax   = 0.5n
 
