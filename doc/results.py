@@ -12,7 +12,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 MARK_BEGIN = "<!-- results: written by doc/results.py, do not edit -->"
 MARK_END = "<!-- end of results -->"
-CONFIGS = ["moorgainstage", "ota", "cmfb", "caparray"]
+CONFIGS = ["moorgainstage", "ota", "cmfb", "caparray", "clkgen", "switches", "topplate"]
 
 NETLIST = {
     "model": "model",
@@ -20,7 +20,13 @@ NETLIST = {
     "flow":  "routed trim_sar",
 }
 BLOCK = "extracted block"
-MACRO = "extracted core"
+
+
+def macro_netlist(config=ROOT / "signoff" / "moorgainstage.toml"):
+    """How many of the macro's leaf blocks its rows simulate from their layouts."""
+    cells = tomllib.loads(Path(config).read_text())["cell"]
+    drawn = sum(1 for cell in cells if cell.get("layout"))
+    return f"{drawn} of {len(cells)} leaves extracted"
 
 FIGURE = re.compile(r"^(?P<value>-?[0-9.]+(?:e[-+]?\d+)?) (?:(?P<unit>[^\s(]+) )?\((?P<limit>[^)]*)\) at (?P<where>[^;]+)")
 
@@ -64,6 +70,7 @@ def load_rows(config):
 def table_rows(folder):
     """One entry per row, with its origin, figure, place, netlist and status."""
     entries = []
+    macro = macro_netlist()
     for config in CONFIGS:
         report_path = folder / config / "report.json"
         if not report_path.is_file():
@@ -83,7 +90,7 @@ def table_rows(folder):
             if item is None:
                 raise ReportError(f"row {row['name']} is not in {report_path}")
             bench = row["figure"].split(".")[0]
-            netlist = NETLIST.get(bench, MACRO if config == "moorgainstage" else BLOCK)
+            netlist = NETLIST.get(bench, macro if config == "moorgainstage" else BLOCK)
             if item["status"] == "pass":
                 status = "reported" if row.get("stretch") else "met"
             elif "pending" in item:

@@ -85,3 +85,11 @@ def test_failed_run_is_shown(tmp_path):
     first = entries[0]
     assert (first["figure"], first["where"], first["status"]) == ("a run failed", "at ff_hot code=24", "run failed")
     assert all(entry["status"] in ("met", "reported") for entry in entries[1:])
+
+
+def test_macro_netlist_counts_the_drawn_leaves(tmp_path):
+    config = tmp_path / "macro.toml"
+    config.write_text('[[cell]]\nname = "ota"\nlayout = "build/ota.gds"\n'
+                      '[[cell]]\nname = "bias"\n'
+                      '[[cell]]\nname = "cmfb"\nlayout = ""\n')
+    assert results.macro_netlist(config) == "1 of 3 leaves extracted"

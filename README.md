@@ -64,10 +64,11 @@ sfdr_nyquist, worst 95.8 dB at ss_hot).
 
 The datasheet, `doc/datasheet.rst`, states every figure with its corner and
 the run that made it. The rows of the whole macro are judged on the extracted
-netlists of the drawn OTA, CMFB cells and capacitor array, with the clock
-generator, the bottom-plate and top-plate switches, bias, references and trim
-DAC from their schematics and estimated wire loads. Each drawn block also has a row of its own on its
-extracted layout. A mismatch row takes |mean| + 3 sigma of its samples, and
+netlists of the drawn OTA, CMFB cells, capacitor array, clock generator,
+bottom-plate switches and top-plate cell, with bias, references and trim DAC
+from their schematics. The wires between the blocks are estimated loads at the
+top level until the top level is drawn. Each drawn block also has a row of its
+own on its extracted layout. A mismatch row takes |mean| + 3 sigma of its samples, and
 any other row the worst of the four corners of the following table.
 
 | Corner  | Process | vdd    | Temperature | Passives |
@@ -145,11 +146,17 @@ corners are recorded in `doc/crossings.rst`, the review findings in
 ## 4 Use
 
 A new checkout needs two commands first. `make sim` draws the OTA, the CMFB
-cell and the capacitor array in Magic, extracts them, merges the OTA's
-fingers and runs the 16-point ramp through the whole macro at tt and 27 C.
+cell, the capacitor array, clkgen, the switches and the top-plate cell in
+Magic, extracts them, merges the fingers of the OTA, clkgen, switches and
+top-plate cell and runs the 16-point ramp through the whole macro at tt and
+27 C.
 `make test` runs the pytest tests of the measurements, parsers and fit in a
 few seconds. Every command that simulates the macro builds the layouts and
-the merged netlist first when they are missing or older than their sources.
+the merged netlists first when they are missing or older than their sources.
+CI runs `make check` and, beside it, `make sim` at tt, `make trim` for one
+die, `make model` at tt, `make logic` and `make flow` once each, and fails if
+any of them fails. `make crossings` and the model records are too long for CI
+and are not run by it.
 
 The main commands are listed in the following table.
 
@@ -157,7 +164,7 @@ The main commands are listed in the following table.
 |---------|--------|
 | `make sim CORNER=ss TEMP=125` | 16-point ramp through the whole macro, figures marked schematic or extracted |
 | `make trim DIE=mc07` | production trim of the mismatch instance of seed 7, code and residual in `build/trim/mc07.txt` |
-| `make layout` | draws the OTA, CMFB, capacitor array and clock generator in Magic, then DRC, LVS and extraction of each |
+| `make layout` | draws the OTA, CMFB, capacitor array, clock generator, switches and top-plate cell in Magic, then DRC, LVS and extraction of each |
 | `make model CORNER=ss TEMP=125` | fits the error-and-noise model from that corner's block benches |
 | `make logic` | trim controller testbench and reset test in Icarus |
 | `make flow` | trim controller through the OpenROAD flow at the slow and fast corners |
@@ -179,12 +186,15 @@ off. SIGNOFF OPEN means that every failed item is listed in `signoff/pending`.
 The configuration `signoff/moorgainstage.toml` holds the whole macro and
 includes `signoff/moorgainstage.limits.toml`, a locked copy of the
 specification's limits that is never edited. `signoff/ota.toml`,
-`signoff/cmfb.toml`, `signoff/caparray.toml`, `signoff/clkgen.toml` and
-`signoff/topplate.toml` hold the drawn blocks, each with its own locked
-limits. `switches.toml`,
-`bias.toml`, `refgen.toml`, `trimdac.toml` and `macro.toml` hold the blocks
-and the top level that are not drawn yet, each with its locked limits and its
-row in the pending list until its layout exists.
+`signoff/cmfb.toml`, `signoff/caparray.toml`, `signoff/clkgen.toml`,
+`signoff/switches.toml` and `signoff/topplate.toml` hold the drawn blocks,
+each with its own locked limits. `signoff/bias.toml`, `refgen.toml`,
+`trimdac.toml` and `macro.toml` hold the blocks and the top level that are not
+drawn yet, each with its locked limits and its row in the pending list until
+its layout exists. The block configurations run beside the macro's in
+`make check`. `signoff/extract.toml` is never run: it only extracts the drawn
+blocks with capacitance alone for the macro's merged netlists, because the
+switches and the top-plate cell extract wire resistance for their own rows.
 
 The benches are plain ngspice decks under `benches/`. The trim search, the
 model, the trim controller testbenches and the flow are command benches run
