@@ -554,3 +554,14 @@ nBuLay under the whole well. Where that well then floated in the extraction,
 ext2spice looped on an infinite capacitance and the first LVS run hung for 20
 minutes. Taps are drawn from nsd and nsc (psd and psc for the substrate), as in
 the CMFB cell.
+
+3.5 Boost one period later on the drawn switches
+------------------------------------------------
+
+From discharged capacitors at ss_cold, the drawn switches reach their boost in
+the fourth sample phase (0.627 V in the third, 0.820 V in the fourth), where
+the schematic reached it in the third. The extracted wiring on the pump and
+pair nodes shares the charge of their 20 fF capacitors. The model's gate bench
+and the tracking bench started their on-resistance staircase in the third
+period, and the tracking fit missed its first point by 11 % (158 Ohm against
+about 31 Ohm). Both benches now start the staircase in the fifth period.
