@@ -26,12 +26,13 @@ edge, so the output stands still while the ADC samples it. A 6-bit current
 DAC on trim[5:0] trims the input offset, and a successive-approximation
 controller (trim_sar) sets the code in production.
 
-The OTA, the two CMFB cells and the capacitor array are drawn. The clock
-generator, the bottom-plate switches, the top-plate switches, the bias block,
-the references and the trim DAC are hand-written SPICE subcircuits, simulated
-with junction areas and estimated wire loads. Every figure of this datasheet names the run that made it. The
-sign-off figures come from the sign-off run of commit 8200ff7, a run of ``make check`` on a clean clone
-with the extracted OTA, CMFB cells and capacitor array.
+The OTA, the two CMFB cells, the capacitor array, the clock generator, the
+bottom-plate switches and the top-plate cell are drawn. The bias block, the
+references and the trim DAC are hand-written SPICE subcircuits, simulated with
+junction areas, and the wires between the blocks are estimated loads at the
+top level. Every figure of this datasheet names the run that made it. The
+sign-off figures come from the sign-off run of commit e80de73, a run of ``make check`` on a clean clone with
+the six drawn blocks extracted.
 
 2 Pins and timing
 =================
@@ -54,14 +55,14 @@ is valid at the end of p2, which is the rising edge of clk, and the ADC must
 sample on that edge. p2 stays closed for a fixed delay after the edge, and
 voutp - voutn stays within half an LSB (0.49 mV) of its value at the edge
 for the time listed as output hold. The timing figures are listed in the
-following table (the sign-off run of commit 8200ff7, worst of the four corners).
+following table (the sign-off run of commit e80de73, worst of the four corners).
 
 =========================================== ========= ============ ======
 Parameter                                   Limit     Worst figure Corner
 =========================================== ========= ============ ======
-output hold after the rising clk edge       >= 1.5 ns 1.93 ns      ff_hot
-p1a below vcmi before an input gate lets go >= 0 ns   1.00 ns      ff_hot
-input gates off before p2 rises 10 %        >= 0 ns   0.927 ns     ff_hot
+output hold after the rising clk edge       >= 1.5 ns 2.35 ns      ff_hot
+p1a below vcmi before an input gate lets go >= 0 ns   1.51 ns      ff_hot
+input gates off before p2 rises 10 %        >= 0 ns   0.877 ns     ff_hot
 =========================================== ========= ============ ======
 
 3 Operating range
@@ -99,8 +100,9 @@ ff_hot   ff      1.32 V 125 C       bcs
 
 Every row of the specification, the project's own rows and the rows of the
 drawn blocks are listed in the following table with the worst figure and where
-it was found. "extracted core" means the whole macro with the drawn blocks
-from their extracted layouts and the other blocks from their schematics,
+it was found. "6 of 9 leaves extracted" means the whole macro with the six
+drawn blocks from their extracted layouts and bias, references and trim DAC
+from their schematics,
 "extracted block" a drawn block on its own, "model" a figure of the
 error-and-noise model fitted at that corner.
 
@@ -117,7 +119,7 @@ meets 0.05 % at 10 MS/s at every corner (row model_settle10).
 =================
 
 The untrimmed input offset reads -2.54 mV (3 sigma of 12 mismatch
-samples at tt, the sign-off run of commit 8200ff7). The trim DAC steers 63 unit currents between the two
+samples at tt, the sign-off run of commit e80de73). The trim DAC steers 63 unit currents between the two
 folding nodes, and its unit current comes from a gm replica of the input pair
 driven by an ibias current in an rppd resistor, so the input-referred step
 follows the pair over temperature and not the supply. The step is about
@@ -129,25 +131,25 @@ each bit from the MSB down by the sign of the averaged output offset and ends
 by comparing the final code with its upper neighbour, keeping the smaller
 residual. Because one step at the output (0.8 mV) is smaller than one ADC LSB
 (0.98 mV), each decision averages 64 conversions with the stage's own noise
-as dither. The trim figures are listed in the following table (the sign-off run of commit 8200ff7,
+as dither. The trim figures are listed in the following table (the sign-off run of commit e80de73,
 12 mismatch samples at tt, and the bench trimdac_temp at every corner).
 
 ===================================== ============ ==============
 Figure                                Limit        Worst figure
 ===================================== ============ ==============
-residual at 27 C, 3 sigma             0.5 mV       -0.368 mV
-residual at -40 C, every sample       1.5 mV       0.347 mV
-residual at 125 C, every sample       1.5 mV       0.532 mV
-residual at 1.08 and 1.32 V, 3 sigma  0.5 mV       -0.515 mV
-step change at -40 and 125 C          10 %         8.98 %
+residual at 27 C, 3 sigma             0.5 mV       -0.371 mV
+residual at -40 C, every sample       1.5 mV       0.335 mV
+residual at 125 C, every sample       1.5 mV       -0.566 mV
+residual at 1.08 and 1.32 V, 3 sigma  0.5 mV       -0.509 mV
+step change at -40 and 125 C          10 %         8.93 %
 the same, DAC bench, every corner     10 %         6.64 %
 ===================================== ============ ==============
 
 The 10 uA that feeds the trim DAC is cascoded, so the step does not grow with
 the supply. The residual of each die still grows by 30 to 80 % at one end of
 the supply, and on the 12 dice of this run its 3 sigma misses the project's
-0.5 mV (failure note 1.19). The residuals of the dice of the sign-off run of
-commit 8200ff7 are plotted below.
+0.5 mV (failure note 1.19). The residuals of the dice of the sign-off run of commit e80de73 are
+plotted below.
 
 .. image:: plots/trim_residuals.png
 
@@ -172,7 +174,7 @@ so a search takes 9 decisions of 66 conversions, about 120 us at 5 MS/s. Its
 testbench runs 102 dies from -13 to +13 mV in both transfer senses against a
 model of the stage that quantizes to 10 bits and adds 0.3 mV of output
 noise. The logic and flow figures are listed in the following table
-(the sign-off run of commit 8200ff7).
+(the sign-off run of commit e80de73).
 
 ======================================= ======== ============
 Figure                                  Limit    Result
@@ -195,8 +197,8 @@ The noise is an estimate, because ngspice has no periodic noise analysis. The
 noise bench holds the macro in its sample and its amplify configuration,
 integrates the .noise density of each from 10 Hz, and adds the kT/C of the
 sampling capacitance, which it measures electrically in the same run. The
-figure is 151.4 uV at ff_hot temp=125 input-referred against 180 uV at code 32, and worst 153.0 uV at ff_hot code=63 temp=125 at
-codes 0 and 63 (the sign-off run of commit 8200ff7). The
+figure is 152.3 uV input-referred at ff_hot and 125 C against 180 uV at code
+32, and at worst 153.8 uV at codes 0 and 63 (code 63 at ff_hot, the sign-off run of commit e80de73). The
 amplify-phase output noise density at tt at 125 C is plotted below.
 
 .. image:: plots/noise_tt.png
@@ -205,20 +207,20 @@ amplify-phase output noise density at tt at 125 C is plotted below.
 ===================
 
 The ramp through the whole macro at tt and its deviation from 2 x input are
-plotted below from the ramp samples of the sign-off run of commit 8200ff7. The settling, loop-gain and
-noise plots were written by doc/plots/curves.py from its own runs of those
-benches at tt on the circuits and benches of commit 8200ff7.
+plotted below from the ramp samples of the sign-off run of commit e80de73. The settling,
+loop-gain and noise plots were written by doc/plots/curves.py from its own
+runs of those benches at tt on the circuits and benches of commit e80de73.
 
 .. image:: plots/ramp_tt.png
 
 A full-scale step settles as plotted below, and the settling error at the end
-of the amplify phase is 0.00343 % at ss_cold against 0.05 % (the sign-off run of commit 8200ff7).
+of the amplify phase is 0.0037 % at ss_cold against 0.05 % (the sign-off run of commit e80de73).
 
 .. image:: plots/settle_tt.png
 
 The differential loop gain in the amplify configuration is plotted below. The
-phase margin is at least 61.3 deg at ff_hot and that of the common-mode loops at
-least 120.8 deg at ss_hot (the sign-off run of commit 8200ff7).
+phase margin is at least 61.5 deg at ff_hot and that of the common-mode loops at
+least 120.5 deg at ff_hot (the sign-off run of commit e80de73).
 
 .. image:: plots/loop_tt.png
 
@@ -229,17 +231,17 @@ Each input gate is an NMOS whose gate is lifted to the input plus a boost
 stored on a 0.4 pF cap_cmim, so its gate-to-source voltage stays near 0.82 V
 at ss_cold and 0.91 V at ff_hot wherever the input is. A coherent full-scale
 sine of 15 cycles in 32 samples (2.34 MHz at 5 MS/s) through 100 Ohm per side
-is sampled as listed in the following table (the sign-off run of commit 8200ff7, bench sfdr, the
+is sampled as listed in the following table (the sign-off run of commit e80de73, bench sfdr, the
 whole macro at reltol 1.5e-4, a truncation tolerance of 15 and a 1 ns
 step).
 
 ======= =============== ===================
 Corner  Transistor SFDR Model harmonic miss
 ======= =============== ===================
-tt      106.6 dB        0 dB               
-ss_cold 99.7 dB         0 dB               
-ss_hot  95.8 dB         0 dB               
-ff_hot  100.7 dB        0 dB               
+tt      106.0 dB        0 dB
+ss_cold 96.7 dB         0 dB
+ss_hot  95.2 dB         0 dB
+ff_hot  102.4 dB        0 dB
 ======= =============== ===================
 
 The same bench at half the tolerances of its earlier form (reltol 7.5e-5,
@@ -252,16 +254,18 @@ at ss_cold.
 The boost circuit keeps every device of the switches block within the
 supply, its junctions reverse-biased and no gate beyond the supply over an
 unformed channel, except on the edges of its sequence logic, where the stress
-bench reads the figures of the following table (the sign-off run of commit 8200ff7). The two rows that
-are missed stand in the pending list.
+bench reads the figures of the following table (the sign-off run of commit e80de73). The two rows
+that are missed stand in the pending list. On the drawn switches they read
+about 25 mV more than on the schematic (79.2 and 74.6 mV in the sign-off run
+of commit 8200ff7).
 
 ======= ============= ================ =========================
 Corner  Pair over vdd Junction forward Gate over vdd, no channel
 ======= ============= ================ =========================
-tt      44.4 mV       44.4 mV          0 mV                     
-ss_cold 74.6 mV       74.6 mV          0 mV                     
-ss_hot  79.2 mV       38.4 mV          0 mV                     
-ff_hot  29.6 mV       39.9 mV          0 mV                     
+tt      82.6 mV       82.6 mV          0 mV
+ss_cold 104.2 mV      78.9 mV          0 mV
+ss_hot  99.5 mV       99.5 mV          0 mV
+ff_hot  74.4 mV       74.4 mV          0 mV
 ======= ============= ================ =========================
 
 9 Model
@@ -285,22 +289,22 @@ C1, C2 and about 1 pF of switch junctions and channels. The stage is checked
 on a network bench of the input gates, sources, array, top-plate switches,
 clock and references built with the former transmission gates, where the
 term is large: at ss_cold the network reads an SFDR of 40.0 dB and the model
-differs in its third harmonic by 0.706 dB at ss_cold. The model figures are listed in
-the following table (the sign-off run of commit 8200ff7), with the SFDR of the long record (79 cycles in
+differs in its third harmonic by 0.726 dB at ss_cold. The model figures are listed in
+the following table (the sign-off run of commit e80de73), with the SFDR of the long record (79 cycles in
 1024 samples) and of the 2.34 MHz record of the sine bench.
 
 ======= ========== ========== ===== ========= ============= =========
 Corner  Model miss Ideal miss Ratio SFDR long SFDR 2.34 MHz 10 MS/s
 ======= ========== ========== ===== ========= ============= =========
-tt      0.071 mV   0.589 mV   0.121 109.2 dB  108.9 dB      6.5e-11 %
-ss_cold 0.038 mV   0.495 mV   0.077 109.1 dB  105.2 dB      3.4e-07 %
-ss_hot  0.067 mV   0.743 mV   0.090 97.1 dB   97.0 dB       0.0013 %
-ff_hot  0.092 mV   0.708 mV   0.130 105.2 dB  105.2 dB      0.0037 %
+tt      0.072 mV   0.588 mV   0.123 109.2 dB  109.0 dB      5.2e-09 %
+ss_cold 0.040 mV   0.493 mV   0.082 109.1 dB  105.1 dB      1.6e-07 %
+ss_hot  0.066 mV   0.742 mV   0.089 97.1 dB   97.0 dB       0.0018 %
+ff_hot  0.092 mV   0.704 mV   0.130 105.2 dB  105.1 dB      0.0030 %
 ======= ========== ========== ===== ========= ============= =========
 
 The two-pole fit leaves out a slow tail of about 5 ns in the block step, so
 the model reads less settling error at 10 MS/s than the transistors (for
-example 6.5e-11 % against 0.0009 % at tt), both far inside 0.05 %. Records too
+example 5.2e-09 % against 0.0035 % at tt), both far inside 0.05 %. Records too
 long for CI, a 1024-point linearity sweep, a long spectrum near fs/2 and the
 settling against the sample rate from 5 to 20 MS/s, are in
 doc/model_records.rst. They were made before the model had its tracking stage
@@ -309,19 +313,49 @@ and have not been run again.
 10 Layout
 =========
 
-The drawn blocks are listed in the following table (the sign-off run of commit d2a3236).
+Six of the nine leaf blocks are drawn, each by its own Magic script under
+layout/ that places the PDK's generated devices and types its own wires. They
+are listed in the following table, with areas from the block sign-off runs of commit e80de73.
 
 =========== ============ =====================================================
-Block       Area         Matching
+Block       Area         Placement and matching
 =========== ============ =====================================================
 ota         26,515 um2   input pair as a common-centroid quad with dummies, sinks and second stage interdigitated
 cmfb        958 um2      one cell drawn once, used for both stages
 caparray    17,392 um2   C1P C2P over C2N C1N at the centre of a 4 x 4 array, twelve dummies on vss
+clkgen      5,587 um2    five phase drivers along one edge, each phase leaving on a 2 um Metal4 strap, with the logic and the three RC delays behind them
+switches    14,092 um2   both sides mirrored about the centre line, each boost capacitor beside its own switch, bottom-plate ports facing the array and clock straps on the far edge
+topplate    167 um2      top plates on the array edge between vcmi strips, p1a on Metal2 between two vss lines, reset on the OTA edge
 =========== ============ =====================================================
 
+The row of each drawn block is met on its extracted layout, as the following
+table shows (the block sign-off runs of commit e80de73, worst of the four corners). The switches and the
+top-plate cell are extracted with wire resistance for their on-resistance
+rows.
+
+=========== ============================== ================== ============
+Block       Row                            Limit              Worst figure
+=========== ============================== ================== ============
+ota         pm_ota, OTA phase margin       at least 55 deg    61.0 deg
+cmfb        cm_error, common-mode error    within 20 mV       -2.45 mV
+caparray    cap_ratio, C2/C1 error         within 0.3 %       0.122 %
+clkgen      nonoverlap, p1 and p2 gap      at least 0.5 ns    1.29 ns
+switches    ron_amp, amplify gate Ron      at most 500 Ohm    487.6 Ohm
+topplate    ron_top, top-plate switch Ron  at most 1000 Ohm   596.8 Ohm
+=========== ============================== ================== ============
+
+In the macro the blocks are simulated with capacitance only. clkgen's wiring
+lengthens its RC-timed edges, so the output hold at ff_hot reads
+2.35 ns with clkgen drawn, against 1.93 ns with its schematic in the sign-off
+run of commit 8200ff7. The drawn
+switches reach their boost one sample phase later after the clock starts from
+discharged capacitors (the fourth phase at ss_cold), because the wiring of the
+pump nodes shares the charge of their 20 fF capacitors.
+
 Two rules of the PDK are measured by the project's own script
-(``python3 -m moorgainstage.rules``) on the GDS built in the sign-off run of
-commit d2a3236, as margins. The results are listed in the following table.
+(``python3 -m moorgainstage.rules``) on the built GDS, as margins. The results
+are listed in the following table (the GDS of commit d2a3236 for the first
+three blocks and of commit 570be62 for the others).
 
 =========== ============================= ===================================
 Block       LU.b, farthest N+ from a tie  Smallest margin beside a wide line
@@ -329,22 +363,16 @@ Block       LU.b, farthest N+ from a tie  Smallest margin beside a wide line
 ota         6.54 um, margin 13.46 um      0.36 um (Metal4)
 cmfb        2.45 um, margin 17.55 um      0.16 um (Metal5)
 caparray    no N+ area                    0.80 um (Metal5, 10 um lines)
+clkgen      4.66 um, margin 15.34 um      0.06 um (Metal3)
+switches    13.41 um, margin 6.59 um      0.16 um (Metal4)
+topplate    3.65 um, margin 16.35 um      5.53 um (Metal1)
 =========== ============================= ===================================
 
-The top-plate cell (12.0 x 13.9 um, 166.8 um2) is placed at the OTA's input
-edge. Its top plates enter on the array edge and the first-stage outputs o1p
-and o1n leave on the OTA edge. The two top-plate switches are mirrored about
-the cell's centre line, and each top plate leaves its switch on the middle
-strip between the two vcmi strips. p1a runs on Metal2 between two vss lines,
-the upper one on the substrate tap, so a vss line lies between the top plates
-and the clock track. The farthest N+ lies 3.65 um from a tie (margin
-16.35 um), and the smallest margin beside a wide line is 5.5 um (Metal1).
-
-The extracted wiring coupling of each top plate to every net other than vss
-and vcmi is listed in the following table (``signoff extract`` with wire
-resistance, summed over the segments of each net, commit 77c7336). The budget
-is 0.3 fF for each net. The gate overlap inside the device model is not
-included.
+The wiring coupling of each top plate inside the top-plate cell is listed in
+the following table, read from the cell's extracted netlist with wire
+resistance and summed over the segments of each net (commit 77c7336). The
+budget is 0.3 fF for each net, and the gate overlap inside the device model is
+not included.
 
 =================== ========= =========
 Net                 topp      topn
@@ -354,25 +382,16 @@ topn, topp          0.013 fF  0.013 fF
 o1p, o1n, p1, p1b   none      none
 =================== ========= =========
 
-The cell's row is the on-resistance of the weaker switch at vcmi, at most
-1000 Ohm. The wiring adds about 22 Ohm at every corner, as the following
-table shows (the block's sign-off run of commit 77c7336).
-
-======== ========== ==========
-Corner   Schematic  Extracted
-======== ========== ==========
-tt       323.2 Ohm  345.1 Ohm
-ss_cold  575.0 Ohm  596.8 Ohm
-ss_hot   541.7 Ohm  563.6 Ohm
-ff_hot   272.4 Ohm  294.3 Ohm
-======== ========== ==========
-
-The four blocks are shown below, rendered by KLayout from the built GDS.
+The blocks are shown below, rendered by KLayout from the built GDS.
 
 .. image:: plots/layout_ota.png
 
 .. image:: plots/layout_cmfb.png
 
 .. image:: plots/layout_caparray.png
+
+.. image:: plots/layout_clkgen.png
+
+.. image:: plots/layout_switches.png
 
 .. image:: plots/layout_topplate.png

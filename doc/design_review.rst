@@ -539,13 +539,82 @@ from any positive drive.
      - 1.350 V, 40 mV, 0
      - 1.154 V, 74 mV, 0
 
-9 Run times
-===========
+9 Findings of the review of the built front end
+===============================================
 
-The wall time of each bench run in the sign-off run of commit 8200ff7 is listed in the following
-table, taken from the times of the first and last file that each run
-wrote. Each run is one ngspice process on one core, so the wall time is
-close to its CPU time. Faults and the block configurations are not in it.
+The review of commit a359c81 found the cases below, and the drawing of the
+switching leaves answers the third. The figures come from the sign-off run of commit e80de73 unless they
+name another.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 30 12 25 25
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test and result
+   * - DR-15
+     - A switches block holding every gate on the bottom-plate side would
+       take the top plates across the array, where a coupling of a top plate
+       to its own output moves the gain by about -0.1 % per fF against about
+       1.5 fF of room.
+     - blocks gain error
+     - The two top-plate switches and the first-stage reset are a cell of
+       their own (topplate) at the OTA's input edge. The top plates leave on
+       the array edge, each between two vcmi strips, and p1a runs on Metal2
+       between two vss lines.
+     - Wiring coupling of each top plate inside the drawn cell, read from its
+       extracted netlist (commit 77c7336): 0.081 fF to p1a, 0.013 fF between
+       the top plates, none to o1p, o1n, p1 and p1b, against 0.3 fF. The
+       wires between the blocks are drawn with the top level, and the
+       electrical measurement of each top plate's coupling to the outputs,
+       the bottom plates and the clocks across the macro is not made yet.
+   * - DR-24
+     - ``make model CORNER=tt`` stopped on an unreadable figure, because it
+       read the summary line of ``signoff sim``, and no CI step ran the
+       command.
+     - blocks a user's ``make model``
+     - ``make model`` and ``make sim`` read every figure from the bench's own
+       logs in the run folder (failure note 2.18).
+     - CI runs ``make sim`` at tt, ``make trim`` for die mc01, ``make model``
+       at tt, ``make logic`` and ``make flow`` beside the sign-off, each
+       failing CI if it fails. All five passed in the CI of commit e80de73.
+   * - DR-25
+     - The fault boost_plate was caught only by sfdr_nyquist, so the fault
+       stage reran the 4-minute sine at every corner.
+     - risks the CI budget
+     - Project row boost_level on the stress bench, the smallest
+       gate-to-input voltage of the boosted gates at the end of the sample
+       phase, at least 0.65 V at every corner. The fault is aimed at it and
+       now types the boost capacitor onto vss in the schematic and the
+       layout alike, because the macro simulates the drawn switches.
+     - boost_level at least 0.816 V at ss_hot (0.820 V at ss_cold,
+       0.906 V at ff_hot) with the drawn switches. The fault was caught at
+       every corner, with 0.262 to 0.332 V of boost, and the fault stage took
+       154 s against 575 s.
+
+The switching leaves are drawn as listed in the datasheet (section Layout),
+and every row of the macro now runs with them extracted. The whole-macro ramp
+at tt took 93.6 s of CPU with the OTA, CMFB cells and array extracted
+(commit 87bc6ec) and 96.0 s with clkgen, the switches and the top-plate cell
+extracted as well (commit 570be62), both runs of the same deck side by side on
+one machine. Before the merged netlists folded the couplings under 0.1 fF
+between inner nets (fingers.py), the same ramp took 117 s against 93 s with
+them folded, in runs made beside two or three other simulations. The folding
+moved output_hold, clock_lead and input_release by at most 0.002 ns at tt.
+
+10 Run times
+============
+
+The wall time of each bench run in the sign-off run of commit e80de73 is
+listed in the following table, taken from the times of the first and last
+file that each run wrote. Each run is one ngspice process, but for the first
+seven minutes the block configurations and the commands of the README ran
+beside the macro's eight runs on the eight cores, so the runs of that time
+(the gain runs, the first ramp and settle runs) took longer than their CPU
+time. Faults and the block configurations are not in the table.
 
 .. list-table::
    :header-rows: 1
@@ -556,94 +625,96 @@ close to its CPU time. Faults and the block configurations are not in it.
      - Runs
      - In all (min)
    * - flow
-     - 130
+     - 153
      - 1
-     - 2.2
+     - 2.6
    * - gain
+     - 72
      - 40
-     - 40
-     - 26.8
+     - 48.0
    * - kick
-     - 36
+     - 39
      - 4
-     - 2.4
+     - 2.6
    * - logic
      - 2
      - 1
      - 0.0
    * - loop
-     - 37
+     - 42
      - 4
-     - 2.5
+     - 2.8
    * - model
-     - 106
+     - 125
      - 4
-     - 7.1
+     - 8.3
    * - model_rate
-     - 44
+     - 51
      - 4
-     - 2.9
+     - 3.4
    * - noise
-     - 77
-     - 12
-     - 15.4
+     - 86
+     - 9
+     - 12.9
    * - ota_dc
      - 1
      - 4
      - 0.0
    * - ramp
-     - 91
+     - 167
      - 4
-     - 6.1
+     - 11.1
    * - settle
-     - 37
+     - 62
      - 4
-     - 2.5
+     - 4.1
    * - settle10
      - 34
      - 1
      - 0.6
    * - settle_codes
-     - 38
+     - 40
      - 16
-     - 10.0
+     - 10.6
    * - sfdr
-     - 237
+     - 274
      - 4
-     - 15.8
+     - 18.3
    * - startup
-     - 45
+     - 47
      - 5
-     - 3.8
+     - 3.9
    * - stress
-     - 62
+     - 77
      - 4
-     - 4.1
+     - 5.2
    * - switches_ron
      - 1
      - 4
      - 0.0
    * - tracking
-     - 340
+     - 421
      - 1
-     - 5.7
+     - 7.0
    * - trim
-     - 108
+     - 150
      - 12
-     - 21.7
+     - 30.1
    * - trimdac_temp
      - 1
      - 4
-     - 0.0
+     - 0.1
 
-The runs of the macro's configuration sum to 130 minutes. The whole CI,
-``bash .ci/run`` on a clean clone with an empty HOME, took 25 minutes on 8
-cores and 151 minutes of CPU, against the budget of 30 and 200 minutes.
-The same CI took 26.4 minutes and 157 minutes of CPU on commit 1bbf121,
-which changed docs only, and 27.8 minutes and 166 minutes of CPU on commit
-0211c2b, whose code differs only by one shared list of the macro's cells;
-the spread is that of the machine, and the wall time has about two minutes
-of margin.
+The runs of the macro's configuration sum to 172 minutes of wall time. The
+whole CI, ``bash .ci/run`` on a clean clone of commit e80de73 with an empty
+HOME, took 25.0 minutes on 8 cores and 176 minutes of CPU (10,500 s user and
+84 s system), against the budget of 30 and 200 minutes. The fault stage took
+154 s, where the sine bench under the fault boost_plate had made it 575 s
+on commit a359c81. The macro's spec stage took 1,318 s, and the block
+configurations and the commands of the README finished within it.
+The CI of commit 8200ff7, before the switching leaves were drawn, took 25.4
+minutes and 151 minutes of CPU, and its runs of the macro summed to 130
+minutes (the same table on that run: gain 40 s a run, ramp 91 s, trim 108 s).
 Before the truncation tolerance and the time points of failure notes 2.16
 and 2.17, the runs of the sign-off run of commit 44a81cf summed to 214
 minutes, and its whole CI took 40 minutes on 8 cores and 237 minutes of CPU.

@@ -1,4 +1,4 @@
-.. written by doc/results.py from the sign-off run of commit 8200ff7; do not edit
+.. written by doc/results.py from the sign-off run of commit e80de73; do not edit
 
 .. list-table::
    :header-rows: 1
@@ -14,98 +14,98 @@
    * - function_tt
      - specification
      - at most 2 mV
-     - 0.2284 mV
+     - 0.2276 mV
      - tt
-     - extracted core
+     - 6 of 9 leaves extracted
      - met
    * - function
      - specification
      - at most 2 mV
-     - 0.3888 mV
+     - 0.3881 mV
      - ss_hot
-     - extracted core
+     - 6 of 9 leaves extracted
      - met
    * - settling
      - specification
      - at most 0.05 %
-     - 0.00343 %
+     - 0.0037 %
      - ss_cold
-     - extracted core
+     - 6 of 9 leaves extracted
      - met
    * - gain_error
      - specification
      - at least -0.3, at most 0.3 %
-     - -0.1132 %
+     - -0.1131 %
      - ss_hot, 3 sigma of 10 samples
-     - extracted core
+     - 6 of 9 leaves extracted
      - met
    * - noise
      - specification
      - at most 180 uV
-     - 151.4 uV
+     - 152.3 uV
      - ff_hot at 125
-     - extracted core
+     - 6 of 9 leaves extracted
      - met
    * - offset_trimmed
      - specification
      - at least -0.5, at most 0.5 mV
-     - -0.3678 mV
+     - -0.3711 mV
      - tt, 3 sigma of 12 samples
-     - extracted core
+     - 6 of 9 leaves extracted
      - met
    * - offset_untrimmed
      - specification
      - no limit
-     - -2.537 mV
+     - -2.542 mV
      - tt, 3 sigma of 12 samples
-     - extracted core
+     - 6 of 9 leaves extracted
      - reported
    * - offset_cold
      - specification
      - at least -1.5, at most 1.5 mV
-     - 0.3472 mV
+     - 0.3351 mV
      - tt sample 7
-     - extracted core
+     - 6 of 9 leaves extracted
      - met
    * - offset_hot
      - specification
      - at least -1.5, at most 1.5 mV
-     - 0.532 mV
-     - tt sample 12
-     - extracted core
+     - -0.5662 mV
+     - tt sample 3
+     - 6 of 9 leaves extracted
      - met
    * - pm_diff
      - specification
      - at least 55 deg
-     - 61.3 deg
+     - 61.5 deg
      - ff_hot
-     - extracted core
+     - 6 of 9 leaves extracted
      - met
    * - pm_cm
      - specification
      - at least 55 deg
-     - 120.8 deg
-     - ss_hot
-     - extracted core
+     - 120.5 deg
+     - ff_hot
+     - 6 of 9 leaves extracted
      - met
    * - power
      - specification
      - at most 1.5 mW
-     - 0.8256 mW
+     - 0.8282 mW
      - tt
-     - extracted core
+     - 6 of 9 leaves extracted
      - met
    * - startup
      - specification
      - at least -20, at most 20 mV
-     - 6.04 mV
+     - 6.157 mV
      - ss_cold
-     - extracted core
+     - 6 of 9 leaves extracted
      - met
    * - model_match
      - specification
      - at most 1 mV
-     - 0.09183 mV
+     - 0.09186 mV
      - ff_hot
      - model
      - met
@@ -154,170 +154,177 @@
    * - settling_10msps
      - specification
      - at most 0.05 %
-     - 0.0009 %
+     - 0.00346 %
      - tt
-     - extracted core
+     - 6 of 9 leaves extracted
      - reported
    * - tracking_plain
      - project
      - at most 3 dB
-     - 0.7062 dB
+     - 0.7262 dB
      - ss_cold
-     - extracted core
+     - 6 of 9 leaves extracted
      - met
    * - sfdr_nyquist
      - project
      - at least 70 dB
-     - 95.8 dB
+     - 95.2 dB
      - ss_hot
-     - extracted core
+     - 6 of 9 leaves extracted
      - met
    * - model_harmonic
      - project
      - at most 3 dB
      - 0 dB
      - tt
-     - extracted core
+     - 6 of 9 leaves extracted
      - met
    * - switch_ron
      - project
      - at most 500 Ohm
-     - 488.4 Ohm
+     - 486.5 Ohm
      - ss_cold
-     - extracted core
+     - 6 of 9 leaves extracted
      - met
    * - chord_gain_pos
      - project
      - at least 70 dB
      - 70.6 dB
      - ss_hot
-     - extracted core
+     - 6 of 9 leaves extracted
      - met
    * - chord_gain_neg
      - project
      - at least 70 dB
      - 70.6 dB
      - ss_hot
-     - extracted core
+     - 6 of 9 leaves extracted
      - met
    * - output_cm
      - project
      - at least -20, at most 20 mV
-     - 18.8 mV
+     - 19.0 mV
      - ss_cold, 3 sigma of 10 samples
-     - extracted core
+     - 6 of 9 leaves extracted
      - met
    * - settling_codes
      - project
      - at most 0.05 %
-     - 0.00391 %
+     - 0.0041 %
      - ss_cold code 0
-     - extracted core
+     - 6 of 9 leaves extracted
      - met
    * - cmfb1_kick
      - project
      - at most 10 %
-     - 1.002 %
+     - 1.024 %
      - ss_cold
-     - extracted core
+     - 6 of 9 leaves extracted
      - met
    * - cmfb1_kick_later
      - project
      - at most 10 %
-     - 0.5029 %
+     - 0.5096 %
      - ss_cold
-     - extracted core
+     - 6 of 9 leaves extracted
      - met
    * - startup_cold_high
      - project
      - at least -20, at most 20 mV
-     - 1.643 mV
+     - 1.486 mV
      - ff_hot at -40
-     - extracted core
+     - 6 of 9 leaves extracted
      - met
    * - clock_lead
      - project
      - at least 0 ns
-     - 1.003 ns
+     - 1.508 ns
      - ff_hot
-     - extracted core
+     - 6 of 9 leaves extracted
      - met
    * - input_release
      - project
      - at least 0 ns
-     - 0.927 ns
+     - 0.877 ns
      - ff_hot
-     - extracted core
+     - 6 of 9 leaves extracted
      - met
    * - output_hold
      - project
      - at least 1.5 ns
-     - 1.931 ns
+     - 2.347 ns
      - ff_hot
-     - extracted core
+     - 6 of 9 leaves extracted
+     - met
+   * - boost_level
+     - project
+     - at least 0.65 V
+     - 0.816 V
+     - ss_hot
+     - 6 of 9 leaves extracted
      - met
    * - boost_pairs
      - project
      - at most 0 mV
-     - 79.2 mV
-     - ss_hot
-     - extracted core
+     - 104.2 mV
+     - ss_cold
+     - 6 of 9 leaves extracted
      - missed, listed
    * - boost_junctions
      - project
      - at most 0 mV
-     - 74.6 mV
-     - ss_cold
-     - extracted core
+     - 99.5 mV
+     - ss_hot
+     - 6 of 9 leaves extracted
      - missed, listed
    * - boost_oxide
      - project
      - at most 0 mV
      - 0 mV
      - tt
-     - extracted core
+     - 6 of 9 leaves extracted
      - met
    * - trim_step_temp
      - project
      - at most 10 %
      - 6.637 %
      - ss_cold
-     - extracted core
+     - 6 of 9 leaves extracted
      - met
    * - noise_codes
      - project
      - at most 180 uV
-     - 153.0 uV
+     - 153.8 uV
      - ff_hot code 63 at 125
-     - extracted core
+     - 6 of 9 leaves extracted
      - met
    * - offset_supply
      - project
      - at least -0.5, at most 0.5 mV
-     - -0.5146 mV
+     - -0.5093 mV
      - tt, 3 sigma of 12 samples
-     - extracted core
+     - 6 of 9 leaves extracted
      - missed, listed
    * - trim_step_spread
      - project
      - at most 10 %
-     - 8.976 %
+     - 8.931 %
      - tt sample 7
-     - extracted core
+     - 6 of 9 leaves extracted
      - met
    * - model_match_ratio
      - project
      - at most 0.5
-     - 0.1297
+     - 0.1305
      - ff_hot
      - model
      - met
    * - model_settle10
      - project
      - at most 0.05 %
-     - 0.00372 %
+     - 0.00303 %
      - ff_hot
-     - extracted core
+     - 6 of 9 leaves extracted
      - met
    * - pm_ota
      - block
@@ -338,5 +345,26 @@
      - at least -0.3, at most 0.3 %
      - 0.1224 %
      - ss_hot, 3 sigma of 10 samples
+     - extracted block
+     - met
+   * - nonoverlap
+     - block
+     - at least 0.5 ns
+     - 1.292 ns
+     - ff_hot
+     - extracted block
+     - met
+   * - ron_amp
+     - block
+     - at most 500 Ohm
+     - 487.6 Ohm
+     - ss_cold
+     - extracted block
+     - met
+   * - ron_top
+     - block
+     - at most 1000 Ohm
+     - 596.8 Ohm
+     - ss_cold
      - extracted block
      - met

@@ -21,7 +21,9 @@ XTOP   vdd vss topp topn vcmi o1p o1n p1a p1 p1b            topplate
 * core
 XCAP   topp topn botp1 botp2 botn1 botn2 vss                caparray
 
-* estimated wire loads between the blocks
+* Estimated wire loads between the blocks. The wiring inside each drawn
+* block comes with its extracted netlist, so these stand only for the wires
+* of the top level, which is not drawn yet.
 CWTP   topp   vss  20f      $ estimate, array top plate to OTA input
 CWTN   topn   vss  20f      $ estimate
 CWB1P  botp1  vss  15f      $ estimate, bottom plate to its switches

@@ -56,9 +56,9 @@ The output is valid at the end of p2, which is the rising edge of clk, and the
 ADC samples on that edge. p2 stays closed for a fixed delay after the edge,
 and voutp - voutn stays within half an LSB (0.49 mV) of its value at the edge
 for at least 1.5 ns at every corner (row output_hold, measured on the output
-at both full-scale samples; 1.93 ns at ff_hot in the sign-off run of commit 8200ff7). The input gates are
-bootstrapped, so a moving input near fs/2 is sampled linearly (row
-sfdr_nyquist, worst 95.8 dB at ss_hot).
+at both full-scale samples; 2.35 ns at ff_hot in the sign-off run of commit
+e80de73). The input gates are bootstrapped, so a moving input near fs/2 is
+sampled linearly (row sfdr_nyquist, worst 95.2 dB at ss_hot in the same run).
 
 ## 3 Results
 
@@ -82,57 +82,61 @@ The rows are listed in the following table.
 
 <!-- results: written by doc/results.py, do not edit -->
 
-The figures below come from the sign-off run of commit 8200ff7.
+The figures below come from the sign-off run of commit e80de73.
 
 | Row | Kind | Limit | Worst figure | Where | Netlist | Status |
 |-----|------|-------|--------------|-------|---------|--------|
-| function_tt | specification | at most 2 mV | 0.2284 mV | tt | extracted core | met |
-| function | specification | at most 2 mV | 0.3888 mV | ss_hot | extracted core | met |
-| settling | specification | at most 0.05 % | 0.00343 % | ss_cold | extracted core | met |
-| gain_error | specification | at least -0.3, at most 0.3 % | -0.1132 % | ss_hot, 3 sigma of 10 samples | extracted core | met |
-| noise | specification | at most 180 uV | 151.4 uV | ff_hot at 125 | extracted core | met |
-| offset_trimmed | specification | at least -0.5, at most 0.5 mV | -0.3678 mV | tt, 3 sigma of 12 samples | extracted core | met |
-| offset_untrimmed | specification | no limit | -2.537 mV | tt, 3 sigma of 12 samples | extracted core | reported |
-| offset_cold | specification | at least -1.5, at most 1.5 mV | 0.3472 mV | tt sample 7 | extracted core | met |
-| offset_hot | specification | at least -1.5, at most 1.5 mV | 0.532 mV | tt sample 12 | extracted core | met |
-| pm_diff | specification | at least 55 deg | 61.3 deg | ff_hot | extracted core | met |
-| pm_cm | specification | at least 55 deg | 120.8 deg | ss_hot | extracted core | met |
-| power | specification | at most 1.5 mW | 0.8256 mW | tt | extracted core | met |
-| startup | specification | at least -20, at most 20 mV | 6.04 mV | ss_cold | extracted core | met |
-| model_match | specification | at most 1 mV | 0.09183 mV | ff_hot | model | met |
+| function_tt | specification | at most 2 mV | 0.2276 mV | tt | 6 of 9 leaves extracted | met |
+| function | specification | at most 2 mV | 0.3881 mV | ss_hot | 6 of 9 leaves extracted | met |
+| settling | specification | at most 0.05 % | 0.0037 % | ss_cold | 6 of 9 leaves extracted | met |
+| gain_error | specification | at least -0.3, at most 0.3 % | -0.1131 % | ss_hot, 3 sigma of 10 samples | 6 of 9 leaves extracted | met |
+| noise | specification | at most 180 uV | 152.3 uV | ff_hot at 125 | 6 of 9 leaves extracted | met |
+| offset_trimmed | specification | at least -0.5, at most 0.5 mV | -0.3711 mV | tt, 3 sigma of 12 samples | 6 of 9 leaves extracted | met |
+| offset_untrimmed | specification | no limit | -2.542 mV | tt, 3 sigma of 12 samples | 6 of 9 leaves extracted | reported |
+| offset_cold | specification | at least -1.5, at most 1.5 mV | 0.3351 mV | tt sample 7 | 6 of 9 leaves extracted | met |
+| offset_hot | specification | at least -1.5, at most 1.5 mV | -0.5662 mV | tt sample 3 | 6 of 9 leaves extracted | met |
+| pm_diff | specification | at least 55 deg | 61.5 deg | ff_hot | 6 of 9 leaves extracted | met |
+| pm_cm | specification | at least 55 deg | 120.5 deg | ff_hot | 6 of 9 leaves extracted | met |
+| power | specification | at most 1.5 mW | 0.8282 mW | tt | 6 of 9 leaves extracted | met |
+| startup | specification | at least -20, at most 20 mV | 6.157 mV | ss_cold | 6 of 9 leaves extracted | met |
+| model_match | specification | at most 1 mV | 0.09186 mV | ff_hot | model | met |
 | logic_bench | specification | at most 0 | 0 | tt | logic (Icarus) | met |
 | logic_reset | specification | at most 0 | 0 | tt | logic (Icarus) | met |
 | flow_setup_slack | specification | at least 0 ns | 12.9 ns | tt | routed trim_sar | met |
 | flow_hold_slack | specification | at least 0 ns | 0.1146 ns | tt | routed trim_sar | met |
 | flow_violations | specification | at most 0 | 0 | tt | routed trim_sar | met |
 | sfdr | specification | at least 70 dB | 97.1 dB | ss_hot | model | reported |
-| settling_10msps | specification | at most 0.05 % | 0.0009 % | tt | extracted core | reported |
-| tracking_plain | project | at most 3 dB | 0.7062 dB | ss_cold | extracted core | met |
-| sfdr_nyquist | project | at least 70 dB | 95.8 dB | ss_hot | extracted core | met |
-| model_harmonic | project | at most 3 dB | 0 dB | tt | extracted core | met |
-| switch_ron | project | at most 500 Ohm | 488.4 Ohm | ss_cold | extracted core | met |
-| chord_gain_pos | project | at least 70 dB | 70.6 dB | ss_hot | extracted core | met |
-| chord_gain_neg | project | at least 70 dB | 70.6 dB | ss_hot | extracted core | met |
-| output_cm | project | at least -20, at most 20 mV | 18.8 mV | ss_cold, 3 sigma of 10 samples | extracted core | met |
-| settling_codes | project | at most 0.05 % | 0.00391 % | ss_cold code 0 | extracted core | met |
-| cmfb1_kick | project | at most 10 % | 1.002 % | ss_cold | extracted core | met |
-| cmfb1_kick_later | project | at most 10 % | 0.5029 % | ss_cold | extracted core | met |
-| startup_cold_high | project | at least -20, at most 20 mV | 1.643 mV | ff_hot at -40 | extracted core | met |
-| clock_lead | project | at least 0 ns | 1.003 ns | ff_hot | extracted core | met |
-| input_release | project | at least 0 ns | 0.927 ns | ff_hot | extracted core | met |
-| output_hold | project | at least 1.5 ns | 1.931 ns | ff_hot | extracted core | met |
-| boost_pairs | project | at most 0 mV | 79.2 mV | ss_hot | extracted core | missed, listed |
-| boost_junctions | project | at most 0 mV | 74.6 mV | ss_cold | extracted core | missed, listed |
-| boost_oxide | project | at most 0 mV | 0 mV | tt | extracted core | met |
-| trim_step_temp | project | at most 10 % | 6.637 % | ss_cold | extracted core | met |
-| noise_codes | project | at most 180 uV | 153.0 uV | ff_hot code 63 at 125 | extracted core | met |
-| offset_supply | project | at least -0.5, at most 0.5 mV | -0.5146 mV | tt, 3 sigma of 12 samples | extracted core | missed, listed |
-| trim_step_spread | project | at most 10 % | 8.976 % | tt sample 7 | extracted core | met |
-| model_match_ratio | project | at most 0.5 | 0.1297 | ff_hot | model | met |
-| model_settle10 | project | at most 0.05 % | 0.00372 % | ff_hot | extracted core | met |
+| settling_10msps | specification | at most 0.05 % | 0.00346 % | tt | 6 of 9 leaves extracted | reported |
+| tracking_plain | project | at most 3 dB | 0.7262 dB | ss_cold | 6 of 9 leaves extracted | met |
+| sfdr_nyquist | project | at least 70 dB | 95.2 dB | ss_hot | 6 of 9 leaves extracted | met |
+| model_harmonic | project | at most 3 dB | 0 dB | tt | 6 of 9 leaves extracted | met |
+| switch_ron | project | at most 500 Ohm | 486.5 Ohm | ss_cold | 6 of 9 leaves extracted | met |
+| chord_gain_pos | project | at least 70 dB | 70.6 dB | ss_hot | 6 of 9 leaves extracted | met |
+| chord_gain_neg | project | at least 70 dB | 70.6 dB | ss_hot | 6 of 9 leaves extracted | met |
+| output_cm | project | at least -20, at most 20 mV | 19.0 mV | ss_cold, 3 sigma of 10 samples | 6 of 9 leaves extracted | met |
+| settling_codes | project | at most 0.05 % | 0.0041 % | ss_cold code 0 | 6 of 9 leaves extracted | met |
+| cmfb1_kick | project | at most 10 % | 1.024 % | ss_cold | 6 of 9 leaves extracted | met |
+| cmfb1_kick_later | project | at most 10 % | 0.5096 % | ss_cold | 6 of 9 leaves extracted | met |
+| startup_cold_high | project | at least -20, at most 20 mV | 1.486 mV | ff_hot at -40 | 6 of 9 leaves extracted | met |
+| clock_lead | project | at least 0 ns | 1.508 ns | ff_hot | 6 of 9 leaves extracted | met |
+| input_release | project | at least 0 ns | 0.877 ns | ff_hot | 6 of 9 leaves extracted | met |
+| output_hold | project | at least 1.5 ns | 2.347 ns | ff_hot | 6 of 9 leaves extracted | met |
+| boost_level | project | at least 0.65 V | 0.816 V | ss_hot | 6 of 9 leaves extracted | met |
+| boost_pairs | project | at most 0 mV | 104.2 mV | ss_cold | 6 of 9 leaves extracted | missed, listed |
+| boost_junctions | project | at most 0 mV | 99.5 mV | ss_hot | 6 of 9 leaves extracted | missed, listed |
+| boost_oxide | project | at most 0 mV | 0 mV | tt | 6 of 9 leaves extracted | met |
+| trim_step_temp | project | at most 10 % | 6.637 % | ss_cold | 6 of 9 leaves extracted | met |
+| noise_codes | project | at most 180 uV | 153.8 uV | ff_hot code 63 at 125 | 6 of 9 leaves extracted | met |
+| offset_supply | project | at least -0.5, at most 0.5 mV | -0.5093 mV | tt, 3 sigma of 12 samples | 6 of 9 leaves extracted | missed, listed |
+| trim_step_spread | project | at most 10 % | 8.931 % | tt sample 7 | 6 of 9 leaves extracted | met |
+| model_match_ratio | project | at most 0.5 | 0.1305 | ff_hot | model | met |
+| model_settle10 | project | at most 0.05 % | 0.00303 % | ff_hot | 6 of 9 leaves extracted | met |
 | pm_ota | block | at least 55 deg | 61.0 deg | ss_cold | extracted block | met |
 | cm_error | block | at least -20, at most 20 mV | -2.453 mV | ss_cold | extracted block | met |
 | cap_ratio | block | at least -0.3, at most 0.3 % | 0.1224 % | ss_hot, 3 sigma of 10 samples | extracted block | met |
+| nonoverlap | block | at least 0.5 ns | 1.292 ns | ff_hot | extracted block | met |
+| ron_amp | block | at most 500 Ohm | 487.6 Ohm | ss_cold | extracted block | met |
+| ron_top | block | at most 1000 Ohm | 596.8 Ohm | ss_cold | extracted block | met |
 
 <!-- end of results -->
 
