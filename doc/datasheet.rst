@@ -382,7 +382,8 @@ topn, topp          0.013 fF  0.013 fF
 o1p, o1n, p1, p1b   none      none
 =================== ========= =========
 
-The blocks are shown below, rendered by KLayout from the built GDS.
+The blocks are shown below, rendered by doc/plots/layout_plot.py from the GDS
+built in the CI run of commit e80de73.
 
 .. image:: plots/layout_ota.png
 

@@ -596,14 +596,11 @@ name another.
        154 s against 575 s.
 
 The switching leaves are drawn as listed in the datasheet (section Layout),
-and every row of the macro now runs with them extracted. The whole-macro ramp
-at tt took 93.6 s of CPU with the OTA, CMFB cells and array extracted
-(commit 87bc6ec) and 96.0 s with clkgen, the switches and the top-plate cell
-extracted as well (commit 570be62), both runs of the same deck side by side on
-one machine. Before the merged netlists folded the couplings under 0.1 fF
-between inner nets (fingers.py), the same ramp took 117 s against 93 s with
-them folded, in runs made beside two or three other simulations. The folding
-moved output_hold, clock_lead and input_release by at most 0.002 ns at tt.
+and every row of the macro now runs with them extracted. The bottom-plate
+pins of the capacitor array lie two on each side of it (botp1 and botn2 on
+the left, botp2 and botn1 on the right), so the switches block on one side
+faces only two of them. The top level must bring the other two around or
+under the array.
 
 10 Run times
 ============
@@ -712,6 +709,15 @@ HOME, took 25.0 minutes on 8 cores and 176 minutes of CPU (10,500 s user and
 154 s, where the sine bench under the fault boost_plate had made it 575 s
 on commit a359c81. The macro's spec stage took 1,318 s, and the block
 configurations and the commands of the README finished within it.
+
+One extracted whole-macro ramp at tt took 93.6 s of CPU with the OTA, CMFB
+cells and array extracted (commit 87bc6ec) and 96.0 s with clkgen, the switches and the top-plate cell
+extracted as well (commit 570be62), both runs of the same deck side by side on
+one machine. Before the merged netlists folded the couplings under 0.1 fF
+between inner nets (fingers.py), the same ramp took 117 s against 93 s with
+them folded, in runs made beside two or three other simulations. The folding
+moved output_hold, clock_lead and input_release by at most 0.002 ns at tt.
+
 The CI of commit 8200ff7, before the switching leaves were drawn, took 25.4
 minutes and 151 minutes of CPU, and its runs of the macro summed to 130
 minutes (the same table on that run: gain 40 s a run, ramp 91 s, trim 108 s).
