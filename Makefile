@@ -22,8 +22,8 @@ BLOCKS  := $(filter-out $(MACRO),$(RUNS))
 
 .PHONY: sim trim check test gds merged signoff pending layout model crossings logic flow
 
-# The macro's configuration names the drawn layouts and the merged OTA, so
-# every command that simulates the macro builds them first.
+# The macro's configuration names the drawn layouts and the merged netlists,
+# so every command that simulates the macro builds them first.
 sim: $(GDS) $(MERGED)
 	$(PYTHON) -m moorgainstage.simcli --corner '$(CORNER)' --temp '$(TEMP)'
 
@@ -76,9 +76,10 @@ build/layout/%.gds: layout/%.tcl
 	$(PYTHON_EXE) layout/extblock.py $@
 	@test -s $@
 
-# The macro is signed off on the extracted OTA with the fingers of each
-# schematic instance merged back into one device, which simulates at about the
-# schematic's speed. The schematic gives the instance count of every group.
+# The macro simulates the OTA, clkgen, switches and top-plate cell from their
+# capacitance-only extraction with the fingers of each schematic instance
+# merged back into one device, which runs at about the schematic's speed. The
+# schematic gives the instance count of every group.
 build/merged/%.spice: build/layout/%.gds spice/%.spice moorgainstage/fingers.py
 	signoff extract signoff/extract.toml $*
 	$(PYTHON) -m moorgainstage.fingers build/extracted/$*.spice spice/$*.spice $@
