@@ -519,6 +519,18 @@ in the run folder (run.log, post.log or command.log), and CI runs ``make sim``,
 ``make trim``, ``make model``, ``make logic`` and ``make flow`` once each beside the
 sign-off, failing if any of them fails.
 
+2.19 Crash in the print callback of ngspice
+--------------------------------------------
+
+One CI run of commit f637a19 stopped in pytest with a segmentation fault in
+the print callback of the shared-library ngspice, during a trim bench test.
+Each Session loaded the library and called ngSpice_Init again with its own
+callbacks, which were freed with the session, and the test module opens
+several sessions in one process. Neither 40 runs of the trim tests nor 30 runs
+of the whole suite, six at a time, crashed again, so the cause is not proven.
+The library is now initialised once per process with callbacks that live as
+long as the process, and later sessions take them over.
+
 3 Layout
 ========
 

@@ -30,23 +30,50 @@ _DATA = ctypes.c_void_p
 _THREAD = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_bool, ctypes.c_int, ctypes.c_void_p)
 
 
-class Session:
-    """One ngspice in this process, so a mismatch draw holds for every run."""
+# ngspice is loaded and initialised once per process, with callbacks that
+# live as long as the process. A test run crashed in the print callback after
+# several sessions had each called ngSpice_Init on the loaded library and
+# dropped their callbacks, so later sessions take over the first callbacks.
+_LIBRARY = None
+_ACTIVE = None
 
-    def __init__(self, log=None):
+
+def _forward_print(text, ident, user):
+    return _ACTIVE._print(text, ident, user) if _ACTIVE else 0
+
+
+def _forward_exit(status, unload, quit, ident, user):
+    return _ACTIVE._exit(status, unload, quit, ident, user) if _ACTIVE else 0
+
+
+_CALLBACKS = (_PRINT(_forward_print), _STATUS(lambda *a: 0), _EXIT(_forward_exit),
+              _THREAD(lambda *a: 0))
+
+
+def _library():
+    global _LIBRARY
+    if _LIBRARY is None:
         name = os.environ.get("NGSPICE_LIBRARY") or ctypes.util.find_library("ngspice")
         if not name:
             raise SimulationError("libngspice not found")
-        self.library = ctypes.CDLL(name)
+        library = ctypes.CDLL(name)
+        library.ngSpice_Init(_CALLBACKS[0], _CALLBACKS[1], _CALLBACKS[2], None, None,
+                             _CALLBACKS[3], None)
+        library.ngGet_Vec_Info.restype = ctypes.POINTER(_Vector)
+        _LIBRARY = library
+    return _LIBRARY
+
+
+class Session:
+    """The process's ngspice, so a mismatch draw holds for every run."""
+
+    def __init__(self, log=None):
+        global _ACTIVE
+        self.library = _library()
         self.log = log
         self.lines = []
         self.errors = []
-        self._callbacks = (_PRINT(self._print), _STATUS(lambda *a: 0),
-                           _EXIT(self._exit), None, _THREAD(lambda *a: 0))
-        self.library.ngSpice_Init(self._callbacks[0], self._callbacks[1],
-                                  self._callbacks[2], None, None,
-                                  self._callbacks[4], None)
-        self.library.ngGet_Vec_Info.restype = ctypes.POINTER(_Vector)
+        _ACTIVE = self
 
     def _print(self, text, ident, user):
         line = text.decode(errors="replace")
