@@ -531,6 +531,17 @@ of the whole suite, six at a time, crashed again, so the cause is not proven.
 The library is now initialised once per process with callbacks that live as
 long as the process, and later sessions take them over.
 
+2.20 Block bench past its time limit
+------------------------------------
+
+The CI run of commit 3447c6c failed on the switches configuration, whose
+on-resistance sweep at tt had not finished after its 5 minutes. On the
+netlist with wire resistance (12,783 resistors) the sweep of 361 points takes
+115 s at ss_cold alone, and it runs beside the macro's eight simulations. A
+sweep in steps of 0.01 vdd read the same row figure (487.5632 Ohm at ss_cold)
+in 57 s, but its largest on-resistance over the window 560.5 Ohm against
+570.3 Ohm, so the sweep keeps its steps and the bench has 20 minutes.
+
 3 Layout
 ========
 
