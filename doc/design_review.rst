@@ -708,7 +708,13 @@ HOME, took 25.0 minutes on 8 cores and 176 minutes of CPU (10,500 s user and
 84 s system), against the budget of 30 and 200 minutes. The fault stage took
 154 s, where the sine bench under the fault boost_plate had made it 575 s
 on commit a359c81. The macro's spec stage took 1,318 s, and the block
-configurations and the commands of the README finished within it.
+configurations and the commands of the README finished within it. The same
+CI on commit 3447c6c failed after 25.7 minutes and 187 minutes of CPU,
+because the switches' on-resistance sweep ran past its 5 minutes (failure
+note 2.20), and on commit c65188d, which gives that bench 20 minutes, it
+passed in 25.3 minutes and 184 minutes of CPU (10,927 s user and 84 s
+system), with the same verdicts and all faults caught. The CPU time has
+about 16 minutes of margin.
 
 One extracted whole-macro ramp at tt took 93.6 s of CPU with the OTA, CMFB
 cells and array extracted (commit 87bc6ec) and 96.0 s with clkgen, the switches and the top-plate cell
