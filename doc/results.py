@@ -10,6 +10,9 @@ import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+from moorgainstage.simcli import netlists  # noqa: E402
+
 MARK_BEGIN = "<!-- results: written by doc/results.py, do not edit -->"
 MARK_END = "<!-- end of results -->"
 CONFIGS = ["moorgainstage", "ota", "cmfb", "caparray", "clkgen", "switches", "topplate"]
@@ -24,9 +27,8 @@ BLOCK = "extracted block"
 
 def macro_netlist(config=ROOT / "signoff" / "moorgainstage.toml"):
     """How many of the macro's leaf blocks its rows simulate from their layouts."""
-    cells = tomllib.loads(Path(config).read_text())["cell"]
-    drawn = sum(1 for cell in cells if cell.get("layout"))
-    return f"{drawn} of {len(cells)} leaves extracted"
+    drawn, schematic = netlists(config)
+    return f"{len(drawn)} of {len(drawn) + len(schematic)} leaves extracted"
 
 FIGURE = re.compile(r"^(?P<value>-?[0-9.]+(?:e[-+]?\d+)?) (?:(?P<unit>[^\s(]+) )?\((?P<limit>[^)]*)\) at (?P<where>[^;]+)")
 
