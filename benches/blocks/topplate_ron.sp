@@ -42,7 +42,7 @@ run
 * the weaker of the two switches
 let ron_topp = 0.01 / i(Vtopp)
 let ron_topn = 0.01 / i(Vtopn)
-let ron_top  = (ron_topp + ron_topn + abs(ron_topp - ron_topn)) / 2
+let ron_top  = max(ron_topp, ron_topn)
 meas dc ron_top_ohm     find ron_top at=0.25
 meas dc ron_top_max_ohm max  ron_top from=0.2 to=0.3
 
