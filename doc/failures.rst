@@ -542,6 +542,22 @@ sweep in steps of 0.01 vdd read the same row figure (487.5632 Ohm at ss_cold)
 in 57 s, but its largest on-resistance over the window 560.5 Ohm against
 570.3 Ohm, so the sweep keeps its steps and the bench has 20 minutes.
 
+2.21 A parameter passed to a drawn block
+----------------------------------------
+
+The loop bench widened the amplify gates by passing wamp to the switches,
+and it stopped with "Mismatch: 0 formal but 1 actual params" once the
+switches came from their extraction, which has no parameter. The study of
+four-times-wider gates was dropped from the bench, which now instantiates
+the switches as the top level does.
+
+2.22 Test logs left out of the commit
+-------------------------------------
+
+The first CI run of this issue's work failed in pytest, because the recorded
+ramp logs under tests/cases/sim_ramp matched the ignore pattern for logs and
+were never committed. The ignore file now keeps every log under tests/cases.
+
 3 Layout
 ========
 
