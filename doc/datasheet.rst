@@ -229,7 +229,8 @@ least 120.5 deg at ff_hot (the sign-off run of commit e80de73).
 
 Each input gate is an NMOS whose gate is lifted to the input plus a boost
 stored on a 0.4 pF cap_cmim, so its gate-to-source voltage stays near 0.82 V
-at ss_cold and 0.91 V at ff_hot wherever the input is. A coherent full-scale
+at ss_cold and 0.91 V at ff_hot wherever the input is (row boost_level on the
+extracted switches, the sign-off run of commit e80de73). A coherent full-scale
 sine of 15 cycles in 32 samples (2.34 MHz at 5 MS/s) through 100 Ohm per side
 is sampled as listed in the following table (the sign-off run of commit e80de73, bench sfdr, the
 whole macro at reltol 1.5e-4, a truncation tolerance of 15 and a 1 ns
