@@ -170,7 +170,9 @@ done        output    high from the end of a search until the next start
 =========== ========= =================================================
 
 The controller sums 64 conversions after 2 discarded ones for each decision,
-so a search takes 9 decisions of 66 conversions, about 120 us at 5 MS/s. Its
+so a search takes 8 decisions of 66 conversions (six bit trials, the final
+code and its upper neighbour), 528 conversions or about 106 us at 5 MS/s. A
+search that ends on code 63 has no upper neighbour and takes 7 decisions. Its
 testbench runs 102 dies from -13 to +13 mV in both transfer senses against a
 model of the stage that quantizes to 10 bits and adds 0.3 mV of output
 noise. The logic and flow figures are listed in the following table
